@@ -27,14 +27,14 @@ Xbias vdd vss range range_b tail1 tail2 tail3 sink1 sink2 sink3 bias
 * The 1 GH inductor closes the loop at DC only, and the 1 F capacitor
 * injects the test signal at inn above a few microhertz.
 Xop1 vdd vss agnd inn1 out1 tail1 sink1 opamp
-XCL1 out1 vss sky130_fd_pr__cap_mim_m3_1 W=16.43 L=16.43 MF=1 $ about 0.55 pF: op-amp 2 integrating sees its 645 fF feedback capacitor in series with the 350 fF at its summing node (230 fF) plus the 266 fF it samples onto, and wiring
+XCL1 out1 vss sky130_fd_pr__cap_mim_m3_1 W=14.81 L=14.81 MF=1 $ about 0.45 pF: op-amp 1's feedback capacitor in series with its summing node, the capacitors it drives in the scaled array, and wiring
 Lfb1 out1 inn1 1G
 Cin1 inn1 test1 1
 Rsig1 test1 sig1 100
 Vsig1 sig1 0 dc 0 ac 1
 
 Xop2 vdd vss agnd inn2 out2 tail2 sink2 opamp
-XCL2 out2 vss sky130_fd_pr__cap_mim_m3_1 W=16.43 L=16.43 MF=1 $ op-amp 2's load; op-amp 1's, about 0.35 pF, is lighter, and one cell serves both
+XCL2 out2 vss sky130_fd_pr__cap_mim_m3_1 W=19.69 L=19.69 MF=1 $ about 0.79 pF: op-amp 2's feedback capacitor in series with its summing node, plus the capacitors it samples onto in the scaled array, and wiring
 Lfb2 out2 inn2 1G
 Cin2 inn2 test2 1
 Rsig2 test2 sig2 100

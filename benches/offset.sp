@@ -14,11 +14,11 @@ rsig source in 100
 .control
 set num_threads=1
 let step = period/20
-let stop = period*110
+let stop = period*60
 tran $&step $&stop
 
-* average over the last ten clocks
-let start = period*100
+* average over the last ten clocks, five time constants of the slowest mode in
+let start = period*50
 meas tran output avg v(out) from=$&start to=$&stop
 let offset = (output - vdd/2)*1e3
 echo "offset_mv = $&offset"

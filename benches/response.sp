@@ -13,6 +13,10 @@ vhigh source tone sin(0 {amplitude} {2.7904*fe})
 rsig source in 100
 
 .save v(in) v(out) i(vdd)
+* The default truncation-error control reads a false supply tone, because the
+* ripple moves the clock edges by a fraction of a nanosecond; trtol=1 agrees with 0.5.
+.option trtol=1
+
 .control
 set num_threads=1
 let step = period/20

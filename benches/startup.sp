@@ -1,4 +1,4 @@
-Bias start-up from a supply ramp and from a zero-current state
+Bias and op-amp start-up from a supply ramp and from a zero-current state
 
 * models and cells
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -34,9 +34,9 @@ Vsink2r sink2r bs2r 0
 Vtail3r bt3r tail3r 0
 Vsink3r sink3r bs3r 0
 Xop1r vddr 0 agndr out1r out1r tail1r sink1r opamp
-XCL1r out1r 0 sky130_fd_pr__cap_mim_m3_1 W=16.43 L=16.43 MF=1 $ the loop bench's loads: about 0.55 pF
+XCL1r out1r 0 sky130_fd_pr__cap_mim_m3_1 W=14.81 L=14.81 MF=1 $ the loop bench's loads: about 0.45 pF
 Xop2r vddr 0 agndr out2r out2r tail2r sink2r opamp
-XCL2r out2r 0 sky130_fd_pr__cap_mim_m3_1 W=16.43 L=16.43 MF=1
+XCL2r out2r 0 sky130_fd_pr__cap_mim_m3_1 W=19.69 L=19.69 MF=1 $ about 0.79 pF
 Xop3r vddr 0 agndr out3r out3r tail3r sink3r opamp3
 XCL3r out3r 0 sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2 MF=1 $ about 2.5 pF, the ADC input and the array
 
@@ -49,9 +49,9 @@ Vsink2z sink2z bs2z 0
 Vtail3z bt3z tail3z 0
 Vsink3z sink3z bs3z 0
 Xop1z vddz 0 agndz out1z out1z tail1z sink1z opamp
-XCL1z out1z 0 sky130_fd_pr__cap_mim_m3_1 W=16.43 L=16.43 MF=1
+XCL1z out1z 0 sky130_fd_pr__cap_mim_m3_1 W=14.81 L=14.81 MF=1
 Xop2z vddz 0 agndz out2z out2z tail2z sink2z opamp
-XCL2z out2z 0 sky130_fd_pr__cap_mim_m3_1 W=16.43 L=16.43 MF=1
+XCL2z out2z 0 sky130_fd_pr__cap_mim_m3_1 W=19.69 L=19.69 MF=1
 Xop3z vddz 0 agndz out3z out3z tail3z sink3z opamp3
 XCL3z out3z 0 sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2 MF=1
 
@@ -59,9 +59,10 @@ XCL3z out3z 0 sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2 MF=1
 * part of the measured currents reads as a late start.
 .option method=gear
 
-* core forced on for the final currents, forced off for the second start
+* core forced on for the final currents, core and cascode lines forced off for the second start
 .nodeset v(xbiasz.vbp)={vdd-1.1} v(xbiasz.vbn)=0.5
 .ic v(xbiasz.vbp)={vdd} v(xbiasz.vbps)={vdd} v(xbiasz.vbn)=0 v(xbiasz.vbns)=0 v(xbiasz.nr)=0 v(xbiasz.start)=0 v(xbiasz.kick)={vdd}
+.ic v(xop1z.vcas)=0 v(xop2z.vcas)=0 v(xop3z.vcas)=0
 
 .control
 set num_threads=1
@@ -69,11 +70,16 @@ op
 foreach line tail1 tail2 tail3 sink1 sink2 sink3
   let final_{$line} = i(v{$line}z)
 end
+foreach k 1 2 3
+  let final_mirror{$k} = @m.xop{$k}z.xm3.msky130_fd_pr__pfet_01v8[id]
+end
 
 save i(vtail1r) i(vtail2r) i(vtail3r) i(vsink1r) i(vsink2r) i(vsink3r) i(vtail1z) i(vtail2z) i(vtail3z) i(vsink1z) i(vsink2z) i(vsink3z)
+save @m.xop1r.xm3.msky130_fd_pr__pfet_01v8[id] @m.xop2r.xm3.msky130_fd_pr__pfet_01v8[id] @m.xop3r.xm3.msky130_fd_pr__pfet_01v8[id]
+save @m.xop1z.xm3.msky130_fd_pr__pfet_01v8[id] @m.xop2z.xm3.msky130_fd_pr__pfet_01v8[id] @m.xop3z.xm3.msky130_fd_pr__pfet_01v8[id]
 tran 10n 40u 0 50n
 
-* last time that any current lies outside 5% of its final value
+* last time that any line or mirror current lies outside 5% of its final value
 * A final current of almost nothing means that the forced operating point
 * failed, which counts as never started.
 foreach copy r z
@@ -85,6 +91,16 @@ foreach copy r z
       let dead = 1
     end
     let outside = outside + (abs(i(v{$line}{$copy}) - final) gt 0.05 * abs(final))
+  end
+
+  * each op-amp's mirror, which a dead cascode line leaves off
+  foreach k 1 2 3
+    let final = op1.final_mirror{$k}
+    if abs(final) lt 1e-9
+      let dead = 1
+    end
+    let mirror = @m.xop{$k}{$copy}.xm3.msky130_fd_pr__pfet_01v8[id]
+    let outside = outside + (abs(mirror - final) gt 0.05 * abs(final))
   end
   let start_{$copy} = vecmax((outside gt 0) * time) * 1e6
   if outside[length(time) - 1] gt 0

@@ -1,11 +1,14 @@
 supply: 20 mV ripple on vdd, input at analog ground
 .param range=1
 .param ripple_hz=0
+.param ripple_fold=0
 .include ../cells/filter.spice
 .include harness.spice
 
 * supply with 20 mV peak ripple, 0.5 fe unless ripple_hz is given
-.param ripple={ripple_hz > 0 ? ripple_hz : 0.5*fe}
+* ripple_fold = 1 puts it at fc - fe/2, which sampling folds onto fe/2.
+.param ripple_direct={ripple_hz > 0 ? ripple_hz : 0.5*fe}
+.param ripple={ripple_fold > 0 ? fc - 0.5*fe : ripple_direct}
 vdd vdd 0 dc {vdd} sin({vdd} 0.02 {ripple})
 
 * input held at vdd/2 through 100 Ohm
@@ -13,6 +16,10 @@ vin source 0 {vdd/2}
 rsig source in 100
 
 .save v(vdd) v(out)
+* The default truncation-error control reads a false supply tone, because the
+* ripple moves the clock edges by a fraction of a nanosecond; trtol=1 agrees with 0.5.
+.option trtol=1
+
 .control
 set num_threads=1
 let step = period/20

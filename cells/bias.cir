@@ -73,13 +73,4 @@ XMK34 sink3 vbns vss vss sky130_fd_pr__nfet_01v8 W=6 L=1 nf=1 $ unit, high range
 XMK35 sink3 vbns vss vss sky130_fd_pr__nfet_01v8 W=6 L=1 nf=1 $ unit, high range
 XMK36 sink3 vbns vss vss sky130_fd_pr__nfet_01v8 W=6 L=1 nf=1 $ unit, high range
 XMK37 sink3 vbns vss vss sky130_fd_pr__nfet_01v8 W=6 L=1 nf=1 $ unit, high range
-* wire loads
-C1 vbp vss 20f $ estimate
-C2 vbn vss 20f $ estimate
-C3 tail1 vss 10f $ estimate, route to the op-amp
-C4 tail2 vss 10f $ estimate, route to the op-amp
-C5 tail3 vss 10f $ estimate, route to the op-amp
-C6 sink1 vss 10f $ estimate, route to the op-amp
-C7 sink2 vss 10f $ estimate, route to the op-amp
-C8 sink3 vss 10f $ estimate, route to the op-amp
 .ends

@@ -407,36 +407,3 @@ C {lab_pin.sym} 1280.0 2700.0 0 0 {name=l253 lab=vbns}
 C {lab_pin.sym} 1320.0 2730.0 0 0 {name=l254 lab=vss}
 C {lab_pin.sym} 1320.0 2700.0 0 0 {name=l255 lab=vss}
 T {unit, high range} 1340 2740 0 0 0.2 0.2 {}
-T {wire loads} 1660 2610 0 0 0.3 0.3 {}
-C {capa.sym} 1700 2700 0 0 {name=C1 value=20f}
-C {lab_pin.sym} 1700.0 2670.0 0 0 {name=l256 lab=vbp}
-C {lab_pin.sym} 1700.0 2730.0 0 0 {name=l257 lab=vss}
-T {estimate} 1740 2740 0 0 0.2 0.2 {}
-C {capa.sym} 2100 2700 0 0 {name=C2 value=20f}
-C {lab_pin.sym} 2100.0 2670.0 0 0 {name=l258 lab=vbn}
-C {lab_pin.sym} 2100.0 2730.0 0 0 {name=l259 lab=vss}
-T {estimate} 2140 2740 0 0 0.2 0.2 {}
-C {capa.sym} 100 2960 0 0 {name=C3 value=10f}
-C {lab_pin.sym} 100.0 2930.0 0 0 {name=l260 lab=tail1}
-C {lab_pin.sym} 100.0 2990.0 0 0 {name=l261 lab=vss}
-T {estimate, route to the op-amp} 140 3000 0 0 0.2 0.2 {}
-C {capa.sym} 500 2960 0 0 {name=C4 value=10f}
-C {lab_pin.sym} 500.0 2930.0 0 0 {name=l262 lab=tail2}
-C {lab_pin.sym} 500.0 2990.0 0 0 {name=l263 lab=vss}
-T {estimate, route to the op-amp} 540 3000 0 0 0.2 0.2 {}
-C {capa.sym} 900 2960 0 0 {name=C5 value=10f}
-C {lab_pin.sym} 900.0 2930.0 0 0 {name=l264 lab=tail3}
-C {lab_pin.sym} 900.0 2990.0 0 0 {name=l265 lab=vss}
-T {estimate, route to the op-amp} 940 3000 0 0 0.2 0.2 {}
-C {capa.sym} 1300 2960 0 0 {name=C6 value=10f}
-C {lab_pin.sym} 1300.0 2930.0 0 0 {name=l266 lab=sink1}
-C {lab_pin.sym} 1300.0 2990.0 0 0 {name=l267 lab=vss}
-T {estimate, route to the op-amp} 1340 3000 0 0 0.2 0.2 {}
-C {capa.sym} 1700 2960 0 0 {name=C7 value=10f}
-C {lab_pin.sym} 1700.0 2930.0 0 0 {name=l268 lab=sink2}
-C {lab_pin.sym} 1700.0 2990.0 0 0 {name=l269 lab=vss}
-T {estimate, route to the op-amp} 1740 3000 0 0 0.2 0.2 {}
-C {capa.sym} 2100 2960 0 0 {name=C8 value=10f}
-C {lab_pin.sym} 2100.0 2930.0 0 0 {name=l270 lab=sink3}
-C {lab_pin.sym} 2100.0 2990.0 0 0 {name=l271 lab=vss}
-T {estimate, route to the op-amp} 2140 3000 0 0 0.2 0.2 {}

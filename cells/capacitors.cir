@@ -1,7 +1,8 @@
 * ladder capacitor array (typed out by cells/capgen.tcl)
 * weights 0.2028 (V1, V3), 0.2324 (I2), coupling 0.0762
+* states scaled by 1.3103 (V1) and 1.4966 (I2)
 .subckt capacitors s1 o1 o3 r1 a_in a_d1 a_12 s2 o2 r2 a_21 a_23 s3 r3 a_32 a_d3
-* 11.796 units, integrator 1, less half the damping for the averaged termination
+* 15.456 units, integrator 1, less half the damping for the averaged termination
 XCf1_1 s1 o1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCf1_2 s1 o1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCf1_3 s1 o1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
@@ -13,7 +14,11 @@ XCf1_8 s1 o1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCf1_9 s1 o1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCf1_10 s1 o1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCf1_11 s1 o1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
-XCf1_x s1 o1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=3.831 MF=1 $ 0.796 of a unit, same width
+XCf1_12 s1 o1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
+XCf1_13 s1 o1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
+XCf1_14 s1 o1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
+XCf1_15 s1 o1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
+XCf1_x s1 o1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=2.132 MF=1 $ 0.456 of a unit, same width
 * 1.000 units, coupling C2 from V3
 XCk13_1 s1 o3 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 * 5.377 units, input, doubled for 0 dB at DC and raised for the prefilter load
@@ -23,15 +28,17 @@ XCin_3 r1 a_in sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCin_4 r1 a_in sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCin_5 r1 a_in sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCin_x r1 a_in sky130_fd_pr__cap_mim_m3_1 W=4.85 L=1.734 MF=1 $ 0.377 of a unit, same width
-* 2.662 units, source termination
+* 3.489 units, source termination
 XCd1_1 r1 a_d1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCd1_2 r1 a_d1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
-XCd1_x r1 a_d1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=3.162 MF=1 $ 0.662 of a unit, same width
-* 2.662 units, from I2
+XCd1_3 r1 a_d1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
+XCd1_x r1 a_d1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=2.293 MF=1 $ 0.489 of a unit, same width
+* 3.985 units, from I2
 XCb12_1 r1 a_12 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCb12_2 r1 a_12 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
-XCb12_x r1 a_12 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=3.162 MF=1 $ 0.662 of a unit, same width
-* 12.907 units, integrator 2
+XCb12_3 r1 a_12 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
+XCb12_x r1 a_12 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.773 MF=1 $ 0.985 of a unit, same width
+* 19.317 units, integrator 2
 XCf2_1 s2 o2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCf2_2 s2 o2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCf2_3 s2 o2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
@@ -44,11 +51,19 @@ XCf2_9 s2 o2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCf2_10 s2 o2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCf2_11 s2 o2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCf2_12 s2 o2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
-XCf2_x s2 o2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.384 MF=1 $ 0.907 of a unit, same width
-* 3.000 units, from V1
+XCf2_13 s2 o2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
+XCf2_14 s2 o2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
+XCf2_15 s2 o2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
+XCf2_16 s2 o2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
+XCf2_17 s2 o2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
+XCf2_18 s2 o2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
+XCf2_19 s2 o2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
+XCf2_x s2 o2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=1.433 MF=1 $ 0.317 of a unit, same width
+* 3.931 units, from V1
 XCb21_1 r2 a_21 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCb21_2 r2 a_21 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCb21_3 r2 a_21 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
+XCb21_x r2 a_21 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.504 MF=1 $ 0.931 of a unit, same width
 * 3.000 units, from V3
 XCb23_1 r2 a_23 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCb23_2 r2 a_23 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
@@ -66,12 +81,14 @@ XCf3_9 s3 o3 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCf3_10 s3 o3 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCf3_11 s3 o3 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCf3_x s3 o3 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=3.831 MF=1 $ 0.796 of a unit, same width
-* 1.000 units, coupling C2 from V1
+* 1.310 units, coupling C2 from V1
 XCk31_1 s3 o1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
-* 2.662 units, from I2
+XCk31_x s3 o1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=1.401 MF=1 $ 0.310 of a unit, same width
+* 3.985 units, from I2
 XCb32_1 r3 a_32 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCb32_2 r3 a_32 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
-XCb32_x r3 a_32 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=3.162 MF=1 $ 0.662 of a unit, same width
+XCb32_3 r3 a_32 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
+XCb32_x r3 a_32 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.773 MF=1 $ 0.985 of a unit, same width
 * 2.662 units, load termination
 XCd3_1 r3 a_d3 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit
 XCd3_2 r3 a_d3 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ unit

@@ -3,7 +3,9 @@
 # prototype's normalized elements. Usage: tclsh cells/capgen.tcl > cells/capacitors.cir
 
 # prototype elements and prefilter pole, from the ideal response's own definitions
-source [file join [file dirname [file normalize [info script]]] .. tools elliptic.tcl]
+set tools [file join [file dirname [file normalize [info script]]] .. tools]
+source [file join $tools elliptic.tcl]
+source [file join $tools ladder.tcl]
 set c1 $elliptic::c1
 set c2 $elliptic::c2
 set l2 $elliptic::l2
@@ -51,8 +53,35 @@ set capacitors [list \
     d3  a_d3 r3 [expr {$weightV * $reference}]           "load termination" \
 ]
 
+# state scaling
+# Op-amps 1 and 2 are brought down to 0.9 dB over the output's peak, from DC to
+# 2 fe. Scaling further costs supply rejection, and 0.1 dB is left for rounding.
+set roles {f1 Cf1 k13 C13 in Cin d1 Cd1 b12 C12 f2 Cf2 b21 C21 b23 C23 f3 Cf3 k31 C31 b32 C32 d3 Cd3}
+set headroom 0.9
+set unscaled [dict create]
+foreach {name bottom top units note} $capacitors {
+    dict set unscaled [dict get $roles $name] $units
+}
+set gains [ladder::peak_gains $unscaled]
+set scaled $unscaled
+set factors {}
+foreach integrator {1 2} state {o1 o2} {
+    set factor [expr {[lindex [dict get $gains $state] 0] / pow(10.0, $headroom / 20.0)}]
+    set scaled [ladder::scale $scaled $integrator $factor]
+    lappend factors $factor
+}
+ladder::check_unchanged $unscaled $scaled
+
+set scaledCapacitors {}
+foreach {name bottom top units note} $capacitors {
+    set units [dict get $scaled [dict get $roles $name]]
+    lappend scaledCapacitors $name $bottom $top $units $note
+}
+set capacitors $scaledCapacitors
+
 puts "* ladder capacitor array (typed out by cells/capgen.tcl)"
 puts "* weights [format %.4f $weightV] (V1, V3), [format %.4f $weightI] (I2), coupling [format %.4f $coupling]"
+puts "* states scaled by [format %.4f [lindex $factors 0]] (V1) and [format %.4f [lindex $factors 1]] (I2)"
 puts ".subckt capacitors s1 o1 o3 r1 a_in a_d1 a_12 s2 o2 r2 a_21 a_23 s3 r3 a_32 a_d3"
 foreach {name bottom top units note} $capacitors {
     puts "* [format %.3f $units] units, $note"

@@ -1,22 +1,33 @@
 * two-stage Miller op-amp for integrators 1 and 2
 .subckt opamp vdd vss inp inn out tail sink
 * input pair
-XM1 d1 inn tn vss sky130_fd_pr__nfet_01v8 W=100 L=1 nf=10 $ weak inversion at 4 uA, 0.5 mV sigma
-XM2 o1 inp tn vss sky130_fd_pr__nfet_01v8 W=100 L=1 nf=10 $ matches M1
+XM1 x1 inn tn vss sky130_fd_pr__nfet_01v8 W=100 L=1 nf=10 $ weak inversion at 4 uA, 0.5 mV sigma
+XM2 x2 inp tn vss sky130_fd_pr__nfet_01v8 W=100 L=1 nf=10 $ matches M1
+* cascodes
+XMC1 d1 vcas x1 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=4 $ shields the summing node from the mirror node, lvt for headroom
+XMC2 o1 vcas x2 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=4 $ matches MC1, keeps both input drains balanced
+* cascode bias
+XMBP vcas d1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 $ copy of the mirror, 60 nA on the high range
+XMB vcas vcas tn vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 nf=1 $ lvt like MC1, its denser Vgs gives M1 about 5 Ut of Vds at ss_n40C_1v62
+* cascode start
+XMS1 on d1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 $ copy of the mirror, 120 nA, holds on high while the mirror runs
+XMS2 on tail vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 $ a fifth of the copy current, pulls on low while the mirror is off
+XMS4 kick sink vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 $ half of M9, bounds the start current well under the tail current
+XMS3 vcas on kick vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 $ lifts vcas from its zero-current state, idle once on is high
 * mirror load
-XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1.7 nf=2 $ gm3/gm1 0.4, pole at 3 UGB
+XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1.7 nf=2 $ regular Vt for offset, gm3/gm1 0.4, pole at 3 UGB
 XM4 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1.7 nf=2 $ matches M3
 * tail and current reference
 XM8 tail tail vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 $ takes the 1 uA tail line
 XM5 tn tail vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=8 $ 8 uA tail
 * second stage
-XM6 out o1 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=24 L=0.5 nf=12 $ gm2 for p2 at 2.5 UGB, hvt for Vsg near M3
+XM6 out o1 vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=12 $ gm2 for p2 at 2.5 UGB, Vsg near that of M3
 XM7 out tail vss vss sky130_fd_pr__nfet_01v8 W=28 L=2 nf=14 $ 15 uA sink
 * nulling device and its replica
-XM9 sink sink vdd vdd sky130_fd_pr__pfet_01v8_hvt W=2 L=0.5 nf=1 $ one finger of M6, same density
-XM11 g sink vdd vdd sky130_fd_pr__pfet_01v8_hvt W=2 L=0.5 nf=1 $ feeds M10
+XM9 sink sink vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 $ one finger of M6, same density
+XM11 g sink vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 $ feeds M10
 XM10 g g sink vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.25 nf=1 $ weak inversion replica of MZ, lvt for headroom
-XMZ cz g o1 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.25 nf=5 $ five fingers of M10, Rz near 2/gm2
+XMZ cz g o1 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.25 nf=4 $ four fingers of M10, Rz near 2.5/gm2 for the LHP zero under 0.79 pF
 * compensation
 XCC cz out sky130_fd_pr__cap_mim_m3_1 W=21.9 L=21.9 MF=1 $ 0.97 pF, gm1/Cc equal to opamp3
 * wire loads

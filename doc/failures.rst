@@ -19,7 +19,10 @@ Supply rejection, attempt 2: the op-amps' input coupling
    (a) A narrow input pair, to cut its gate-drain capacitance, gave -31.7 to -38.5 dB for one integrator and 45.0 dB for the whole filter at tt_27C_1v80, range 1, but 32.5 dB at ff_85C_1v98, range 0. It moves the pair into moderate inversion (gm/ID 19.3 against 24.5 per volt) and leaves UGB at 12.2 MHz at tt, under the 12.5 MHz target, so it was not adopted. (b) NMOS-lvt cascodes on the input pair gave -47 to -50 dB for one integrator at tt and ss but -38.7 dB at ff_85C_1v98, range 0, and the loop gain there fell to 44.6 dB; not adopted. (c) Feeding the bias from a clean supply made the whole filter slightly worse, so the bias is not the path. All of these were scratch runs with the ripple on the named blocks only.
 
 Supply rejection, attempt 3: the loss at 85 C
-   The committed design reads 36.3 dB (range 0) and 35.5 dB (range 1) at tt_27C_1v80, 37.5 dB at ss_n40C_1v62, range 0, but 28.9 dB (range 0) and 29.8 dB (range 1) at ff_85C_1v98. The ff corner at 27 C reads 35.7 dB, so the loss comes with temperature and not with the range. Scratch runs at ff_85C_1v98, range 0, with the ripple on one group of blocks at a time and a clean supply on the rest, read: op-amps 35.2 dB, clock generator and range buffer (the switches' gate drive) 34.0 dB, switch n-wells 63.9 dB, bias 62.4 dB, prefilter 69.2 dB. The same gate-drive path reads 57.3 dB at 27 C. At 85 C the ripple on the gate drive therefore reaches the output with about 23 dB more gain than at 27 C, and adds to the op-amps' path. The whole filter loses about as much on range 1 as on range 0, which points to charge per clock rather than a leakage current integrated over the eight times longer phase of range 0; the gate-drive path alone was not run on range 1. Which charge it is (channel charge split, a shift of the non-overlap edges, or an overlap of the phases) has not been found. Not fixed: with the gate drive on a clean supply the filter read 35.2 dB (the op-amps' run above), so both paths must be cut, the op-amps' by about 15 dB.
+   The landed design read 28.9 dB (range 0) and 29.8 dB (range 1) at ff_85C_1v98, against 36.3 dB at tt_27C_1v80, and a block split at ff_85C_1v98, range 0, put 34.0 dB on the switches' gate drive (clock generator and range buffer rippled alone). That gate-drive loss was not a circuit path. It came from ngspice's default truncation-error control: the ripple moves the clock edges by 0.1 to 0.5 ns, and coarse steps around each edge turn that shift into a charge error every clock. The same gate-drive split read 56.0, 60.6, 70.5, 34.0 and 57.3 dB at 27, 55, 70, 85 and 100 C with the default control, a dip that fits no mechanism, and 58.0 dB at 85 C with ``.option trtol=1``. The whole filter as landed reads 35.04 dB at ff_85C_1v98, range 0, with trtol=1 and 34.83 dB with trtol=0.5 (``signoff sim`` on scratch copies of the supply deck, schematic), so its real limit there is the op-amps' input coupling, as at the other corners. The supply and response decks now carry ``trtol=1``. The earlier note that blamed charge per clock in the switches at 85 C is withdrawn.
+
+Step control of the whole-filter decks
+   At ff_85C_1v98, range 0, on the landed design: default control 28.9 dB, trtol=1 35.04 dB (171 s of CPU for 200 clocks), trtol=0.5 34.83 dB (192 s). The pair agrees within 0.2 dB. The default control cost 72 s for the same run, so the converged control costs 2.4 times as much a clock. The pair is repeated on the cascoded design in the entry on the repair below.
 
 Prefilter load on the input branch
    With ideal op-amps the passband read 0.07 dB low. The input branch draws 1/(fc Cin) from the prefilter node, which is about 1% of R in both ranges. The input capacitor is now raised by 25/(16 pi) Cin/Cpre (1.0%), which cells/capgen.tcl computes.

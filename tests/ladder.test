@@ -116,5 +116,36 @@ test ladder-12 {complex division} -body {
     ladder::cdiv {1.0 2.0} {3.0 -4.0}
 } -result {-0.2 0.4}
 
+test ladder-13 {unscaled states peak 1.45 and 1.66 times the output} -body {
+    set gains [ladder::peak_gains [ladder::read_capacitors $case]]
+    list [near [lindex [dict get $gains o1] 0] 1.45 0.01] [near [lindex [dict get $gains o2] 0] 1.66 0.01] \
+        [near [lindex [dict get $gains o1] 1] 1.26 0.05] [near [lindex [dict get $gains o2] 1] 1.07 0.05] \
+        [dict get $gains out]
+} -result {1 1 1 1 {1.0 0.869}}
+
+test ladder-14 {landed array keeps its states within 1 dB of the output} -body {
+    set gains [ladder::peak_gains [ladder::read_capacitors [file join $root cells capacitors.cir]]]
+    lmap state {o1 o2} {
+        set level [expr {20.0 * log10([lindex [dict get $gains $state] 0])}]
+        expr {$level > 0.0 && $level <= 1.0}
+    }
+} -result {1 1}
+
+test ladder-15 {scaling a state keeps the response} -body {
+    set capacitors [ladder::read_capacitors $case]
+    set scaled [ladder::scale [ladder::scale $capacitors 1 1.3] 2 1.5]
+    ladder::check_unchanged $capacitors $scaled 1e-9
+    set before [ladder::peak_gains $capacitors]
+    set after [ladder::peak_gains $scaled]
+    list [near [lindex [dict get $after o1] 0] [expr {[lindex [dict get $before o1] 0] / 1.3}] 1e-9] \
+        [near [lindex [dict get $after o2] 0] [expr {[lindex [dict get $before o2] 0] / 1.5}] 1e-9]
+} -result {1 1}
+
+test ladder-16 {scaling only the feedback moves the response} -body {
+    set capacitors [ladder::read_capacitors $case]
+    set wrong [dict replace $capacitors Cf1 [expr {1.3 * [dict get $capacitors Cf1]}]]
+    ladder::check_unchanged $capacitors $wrong
+} -returnCodes error -match glob -result {response at * fe moved by *}
+
 file delete -force $scratch
 cleanupTests

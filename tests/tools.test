@@ -196,6 +196,36 @@ test supply-3 {zero ripple frequency falls back to 0.5 fe} -body {
     near [dict get $values rejection_db] 61.0 0.001
 } -result 1
 
+test supply-fold-1 {ripple at fc - fe/2 read at the folded tone, high range} -body {
+    set directory [run_directory supply-fold-high]
+    set edge 16e3
+    set times [clock_times $edge]
+    set ripple [expr {24.5 * $edge}]
+    set supply [tones $times 1.8 [list $ripple 0.02 -1.5708]]
+    set output [tones $times 0.9 [list [expr {0.5 * $edge}] [expr {0.02 * pow(10.0, -37.0 / 20.0)}] 0.4 \
+        $ripple [expr {0.02 * pow(10.0, -20.0 / 20.0)}] 1.0]]
+    tonefit::write [file join $directory supply.dat] {time v(vdd) v(out)} [list $times $supply $output]
+    set values [figures [run supply.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=1 SIGNOFF_RIPPLE_FOLD=1]]]
+    list [near [dict get $values folded_rejection_db] 37.0 0.001] [dict exists $values rejection_db]
+} -result {1 0}
+
+test supply-fold-2 {folded tone on the low range, weaker than the direct one} -body {
+    set directory [run_directory supply-fold-low]
+    set edge 2e3
+    set times [clock_times $edge]
+    set ripple [expr {24.5 * $edge}]
+    set supply [tones $times 1.8 [list $ripple 0.02 0.0]]
+    set output [tones $times 0.9 [list [expr {0.5 * $edge}] [expr {0.02 * pow(10.0, -52.0 / 20.0)}] -1.0 \
+        $ripple [expr {0.02 * pow(10.0, -30.0 / 20.0)}] 0.2]]
+    tonefit::write [file join $directory supply.dat] {time v(vdd) v(out)} [list $times $supply $output]
+    set values [figures [run supply.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0 SIGNOFF_RIPPLE_FOLD=1]]]
+    near [dict get $values folded_rejection_db] 52.0 0.001
+} -result 1
+
+test supply-fold-3 {garbled fold setting fails} -body {
+    failed_cleanly [run supply.tcl [list SIGNOFF_DIR=[file join $scratch supply-fold-high] SIGNOFF_RANGE=1 SIGNOFF_RIPPLE_FOLD=yes]]
+} -result {1 1 1}
+
 test supply-4 {garbled ripple frequency fails} -body {
     failed_cleanly [run supply.tcl [list SIGNOFF_DIR=[file join $scratch supply-high] SIGNOFF_RANGE=1 SIGNOFF_RIPPLE_HZ=100k]]
 } -result {1 1 1}

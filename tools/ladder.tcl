@@ -9,6 +9,14 @@ namespace eval ladder {
 
     variable clock_ratio 25.0
 
+    # Scaling an integrator by k multiplies its feedback and outgoing branches
+    # by k and divides its output by k, leaving every other node as it was.
+    variable outgoing {
+        1 {Cf1 Cd1 C21 C31}
+        2 {Cf2 C12 C32}
+        3 {Cf3 Cd3 C13 C23}
+    }
+
     variable roles {
         Cf1 {o1 s1}   C13 {o3 s1}   Cin {a_in r1}  Cd1 {a_d1 r1}  C12 {a_12 r1}
         Cf2 {o2 s2}   C21 {a_21 r2} C23 {a_23 r2}
@@ -147,8 +155,8 @@ proc ladder::capacitors_by_role {path pairs} {
     return $capacitors
 }
 
-# X3/Vin at f/fe = x, as a complex number
-proc ladder::response {capacitors x} {
+# X1, X2 and X3 over Vin at f/fe = x, as complex numbers
+proc ladder::states {capacitors x} {
     variable clock_ratio
     dict with capacitors {}
 
@@ -166,19 +174,93 @@ proc ladder::response {capacitors x} {
     set source [list [list [expr {-$Cin}] 0.0] {0.0 0.0} {0.0 0.0}]
 
     set determinant [det3 $matrix]
-    set replaced {}
-    foreach row $matrix value $source {
-        lappend replaced [lreplace $row 2 2 $value]
-    }
-    if {[catch {cdiv [det3 $replaced] $determinant} result]} {
-        error "ladder matrix is singular at f/fe = $x"
+    set result {}
+    foreach column {0 1 2} {
+        set replaced {}
+        foreach row $matrix value $source {
+            lappend replaced [lreplace $row $column $column $value]
+        }
+        if {[catch {cdiv [det3 $replaced] $determinant} state]} {
+            error "ladder matrix is singular at f/fe = $x"
+        }
+        lappend result $state
     }
     return $result
+}
+
+# X3/Vin at f/fe = x, as a complex number
+proc ladder::response {capacitors x} {
+    return [lindex [states $capacitors $x] 2]
 }
 
 proc ladder::gain_db {capacitors x} {
     lassign [response $capacitors $x] re im
     return [expr {20.0 * log10(hypot($re, $im))}]
+}
+
+proc ladder::scale {capacitors integrator factor} {
+    variable outgoing
+    foreach role [dict get $outgoing $integrator] {
+        dict set capacitors $role [expr {[dict get $capacitors $role] * $factor}]
+    }
+    return $capacitors
+}
+
+# peak of |X1|, |X2| and |X3| from DC to top, each as {peak f/fe}
+proc ladder::peaks {capacitors {top 2.0} {step 0.001}} {
+    set peaks {{0.0 0.0} {0.0 0.0} {0.0 0.0}}
+    set count [expr {int(round($top / $step))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set x [expr {$index * $step}]
+        set state 0
+        foreach value [states $capacitors $x] {
+            lassign $value re im
+            set magnitude [expr {hypot($re, $im)}]
+            if {$magnitude > [lindex $peaks $state 0]} {
+                lset peaks $state [list $magnitude $x]
+            }
+            incr state
+        }
+    }
+    return $peaks
+}
+
+# peaks of o1, o2 and out relative to the output's, as {ratio f/fe}
+proc ladder::peak_gains {capacitors} {
+    lassign [peaks $capacitors] first second third
+    set output [lindex $third 0]
+    set gains [dict create]
+    foreach name {o1 o2 out} peak [list $first $second $third] {
+        lassign $peak magnitude x
+        dict set gains $name [list [expr {$magnitude / $output}] $x]
+    }
+    return $gains
+}
+
+# passband gain and stopband attenuation of two arrays must agree
+proc ladder::check_unchanged {before after {tolerance 0.001}} {
+    foreach x {0.5 2.7904} {
+        set difference [expr {[gain_db $after $x] - [gain_db $before $x]}]
+        if {abs($difference) > $tolerance} {
+            error [format "response at %s fe moved by %.4f dB" $x $difference]
+        }
+    }
+}
+
+# Prints the peak gains, then puts every state at the output's peak and
+# checks that the response stays where it was.
+proc ladder::print_peak_gains {capacitors} {
+    set gains [peak_gains $capacitors]
+    dict for {name gain} $gains {
+        lassign $gain ratio x
+        puts [format "peak_%s = %.4f (%.2f dB at %.3f fe)" $name $ratio [expr {20.0 * log10($ratio)}] $x]
+    }
+
+    set equal $capacitors
+    foreach integrator {1 2} name {o1 o2} {
+        set equal [scale $equal $integrator [lindex [dict get $gains $name] 0]]
+    }
+    check_unchanged $capacitors $equal
 }
 
 # command line
@@ -199,5 +281,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     foreach {name value} $figures {
         puts [format "%s = %.4f" $name $value]
+    }
+    if {[catch {ladder::print_peak_gains $capacitors} message]} {
+        puts stderr "ladder: $message"
+        exit 1
     }
 }
