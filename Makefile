@@ -31,7 +31,7 @@ update-schematics: schematics
 
 # layouts drawn in Magic with the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := bias
+LAYOUT_CELLS := bias opamp opamp3
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout

@@ -11,6 +11,11 @@ vin source 0 {vdd/2}
 rsig source in 100
 
 .save v(out)
+
+* One mismatch sample read -3.49 mV at the default control and -3.16 mV at trtol=1,
+* more than 0.2 mV apart, so this deck takes the same control as the others.
+.option trtol=1
+
 .control
 set num_threads=1
 let step = period/20

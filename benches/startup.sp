@@ -33,11 +33,14 @@ Vtail2r bt2r tail2r 0
 Vsink2r sink2r bs2r 0
 Vtail3r bt3r tail3r 0
 Vsink3r sink3r bs3r 0
-Xop1r vddr 0 agndr out1r out1r tail1r sink1r opamp
+Vop1r vddr vop1r 0
+Xop1r vop1r 0 agndr out1r out1r tail1r sink1r opamp
 XCL1r out1r 0 sky130_fd_pr__cap_mim_m3_1 W=14.81 L=14.81 MF=1 $ the loop bench's loads: about 0.45 pF
-Xop2r vddr 0 agndr out2r out2r tail2r sink2r opamp
+Vop2r vddr vop2r 0
+Xop2r vop2r 0 agndr out2r out2r tail2r sink2r opamp
 XCL2r out2r 0 sky130_fd_pr__cap_mim_m3_1 W=19.69 L=19.69 MF=1 $ about 0.79 pF
-Xop3r vddr 0 agndr out3r out3r tail3r sink3r opamp3
+Vop3r vddr vop3r 0
+Xop3r vop3r 0 agndr out3r out3r tail3r sink3r opamp3
 XCL3r out3r 0 sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2 MF=1 $ about 2.5 pF, the ADC input and the array
 
 * bias and op-amps, copy Z
@@ -48,11 +51,14 @@ Vtail2z bt2z tail2z 0
 Vsink2z sink2z bs2z 0
 Vtail3z bt3z tail3z 0
 Vsink3z sink3z bs3z 0
-Xop1z vddz 0 agndz out1z out1z tail1z sink1z opamp
+Vop1z vddz vop1z 0
+Xop1z vop1z 0 agndz out1z out1z tail1z sink1z opamp
 XCL1z out1z 0 sky130_fd_pr__cap_mim_m3_1 W=14.81 L=14.81 MF=1
-Xop2z vddz 0 agndz out2z out2z tail2z sink2z opamp
+Vop2z vddz vop2z 0
+Xop2z vop2z 0 agndz out2z out2z tail2z sink2z opamp
 XCL2z out2z 0 sky130_fd_pr__cap_mim_m3_1 W=19.69 L=19.69 MF=1
-Xop3z vddz 0 agndz out3z out3z tail3z sink3z opamp3
+Vop3z vddz vop3z 0
+Xop3z vop3z 0 agndz out3z out3z tail3z sink3z opamp3
 XCL3z out3z 0 sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2 MF=1
 
 * Gear integration is used because trapezoidal ringing on the capacitive
@@ -71,15 +77,15 @@ foreach line tail1 tail2 tail3 sink1 sink2 sink3
   let final_{$line} = i(v{$line}z)
 end
 foreach k 1 2 3
-  let final_mirror{$k} = @m.xop{$k}z.xm3.msky130_fd_pr__pfet_01v8[id]
+  let final_mirror{$k} = i(vop{$k}z)
 end
 
 save i(vtail1r) i(vtail2r) i(vtail3r) i(vsink1r) i(vsink2r) i(vsink3r) i(vtail1z) i(vtail2z) i(vtail3z) i(vsink1z) i(vsink2z) i(vsink3z)
-save @m.xop1r.xm3.msky130_fd_pr__pfet_01v8[id] @m.xop2r.xm3.msky130_fd_pr__pfet_01v8[id] @m.xop3r.xm3.msky130_fd_pr__pfet_01v8[id]
-save @m.xop1z.xm3.msky130_fd_pr__pfet_01v8[id] @m.xop2z.xm3.msky130_fd_pr__pfet_01v8[id] @m.xop3z.xm3.msky130_fd_pr__pfet_01v8[id]
+save i(vop1r) i(vop2r) i(vop3r)
+save i(vop1z) i(vop2z) i(vop3z)
 tran 10n 40u 0 50n
 
-* last time that any line or mirror current lies outside 5% of its final value
+* last time that any bias line or op-amp supply current lies outside 5% of its final value
 * A final current of almost nothing means that the forced operating point
 * failed, which counts as never started.
 foreach copy r z
@@ -93,13 +99,13 @@ foreach copy r z
     let outside = outside + (abs(i(v{$line}{$copy}) - final) gt 0.05 * abs(final))
   end
 
-  * each op-amp's mirror, which a dead cascode line leaves off
+  * each op-amp's supply current, which a dead cascode line leaves short
   foreach k 1 2 3
     let final = op1.final_mirror{$k}
     if abs(final) lt 1e-9
       let dead = 1
     end
-    let mirror = @m.xop{$k}{$copy}.xm3.msky130_fd_pr__pfet_01v8[id]
+    let mirror = i(vop{$k}{$copy})
     let outside = outside + (abs(mirror - final) gt 0.05 * abs(final))
   end
   let start_{$copy} = vecmax((outside gt 0) * time) * 1e6

@@ -11,6 +11,9 @@ vtone source 0 sin({vdd/2} 0.5 {1.06*fe})
 rsig source in 100
 
 .save v(xfilter.o1) v(xfilter.o2) v(out)
+* same step control as the other whole-filter decks
+.option trtol=1
+
 .control
 set num_threads=1
 let step = period/20

@@ -30,9 +30,4 @@ XM10 g g sink vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.25 nf=1 $ weak inversion r
 XMZ cz g o1 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.25 nf=4 $ four fingers of M10, Rz near 2.5/gm2 for the LHP zero under 0.79 pF
 * compensation
 XCC cz out sky130_fd_pr__cap_mim_m3_1 W=21.9 L=21.9 MF=1 $ 0.97 pF, gm1/Cc equal to opamp3
-* wire loads
-C1 o1 vss 5f $ estimate
-C2 d1 vss 5f $ estimate
-C3 tn vss 5f $ estimate
-C4 out vss 10f $ estimate, route to Cc and the load
 .ends

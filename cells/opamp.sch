@@ -145,20 +145,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 880 0 0 {name=CC model=cap_mim_m3_1 spicep
 C {lab_pin.sym} 900.0 850.0 0 0 {name=l81 lab=cz}
 C {lab_pin.sym} 900.0 910.0 0 0 {name=l82 lab=out}
 T {0.97 pF, gm1/Cc equal to opamp3} 940 920 0 0 0.2 0.2 {}
-T {wire loads} 1260 790 0 0 0.3 0.3 {}
-C {capa.sym} 1300 880 0 0 {name=C1 value=5f}
-C {lab_pin.sym} 1300.0 850.0 0 0 {name=l83 lab=o1}
-C {lab_pin.sym} 1300.0 910.0 0 0 {name=l84 lab=vss}
-T {estimate} 1340 920 0 0 0.2 0.2 {}
-C {capa.sym} 1700 880 0 0 {name=C2 value=5f}
-C {lab_pin.sym} 1700.0 850.0 0 0 {name=l85 lab=d1}
-C {lab_pin.sym} 1700.0 910.0 0 0 {name=l86 lab=vss}
-T {estimate} 1740 920 0 0 0.2 0.2 {}
-C {capa.sym} 2100 880 0 0 {name=C3 value=5f}
-C {lab_pin.sym} 2100.0 850.0 0 0 {name=l87 lab=tn}
-C {lab_pin.sym} 2100.0 910.0 0 0 {name=l88 lab=vss}
-T {estimate} 2140 920 0 0 0.2 0.2 {}
-C {capa.sym} 100 1140 0 0 {name=C4 value=10f}
-C {lab_pin.sym} 100.0 1110.0 0 0 {name=l89 lab=out}
-C {lab_pin.sym} 100.0 1170.0 0 0 {name=l90 lab=vss}
-T {estimate, route to Cc and the load} 140 1180 0 0 0.2 0.2 {}

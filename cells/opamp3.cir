@@ -30,9 +30,4 @@ XM10 g g sink vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.25 nf=1 $ weak inversion r
 XMZ cz g o1 vss sky130_fd_pr__nfet_01v8_lvt W=32 L=0.25 nf=8 $ eight fingers of M10, LHP zero near p2
 * compensation
 XCC cz out sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1 $ 1.21 pF
-* wire loads
-C1 o1 vss 5f $ estimate
-C2 d1 vss 5f $ estimate
-C3 tn vss 5f $ estimate
-C4 out vss 10f $ estimate, route to Cc and the load
 .ends

@@ -72,3 +72,53 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - Blocker
      - Not met after three attempts, which ``doc/failures.rst`` records under supply rejection: right-plate dummies (adopted), a narrower or cascoded input pair (not adopted: moderate inversion, UGB or loop gain lost), and a search by block at ff_85C_1v98, which found a second path at 85 C through the switches' gate drive. The row stays on the pending list with its figure.
      - Supply bench, both ranges, every corner, in ``signoff run signoff/filter.toml``; block-by-block scratch runs at ff_85C_1v98, range 0.
+   * - R10
+     - With ngspice's default truncation-error control the supply bench read a false tone (34 dB from the gate drive alone at ff_85C_1v98, range 0), because the ripple moves the clock edges and coarse steps turn that into charge.
+     - Major
+     - The supply, response and swing decks carry ``.option trtol=1``. The entry on the 85 C path in ``doc/failures.rst`` is corrected.
+     - Scratch supply runs of the landed design at ff_85C_1v98, range 0: 35.04 dB at trtol=1 (171 s of CPU) and 34.83 dB at trtol=0.5 (192 s). The pair has not yet been repeated on the cascoded design.
+   * - R11
+     - The input device's gate-drain capacitance couples the mirror node, which follows vdd, into the summing node, about -25 dB per integrator.
+     - Blocker
+     - NMOS-lvt cascodes on both input drains, their gate line from a long lvt diode on the tail node fed by a mirror copy, with a regular-Vt mirror.
+     - ``make integrator`` (``runs/integrator.txt``): -50 to -55.5 dB per integrator for the op-amp path except ss_n40C_1v62 on range 1 (-43.6 dB, op-amp 3 -39.8 dB). Whole filter with trtol=1: 61.8 dB at ff_85C_1v98 range 0, 49.7 dB at ss_n40C_1v62 range 1 (scratch runs). Still pending at ss.
+   * - R12
+     - The ladder's states were not scaled, so o2 swung rail to rail for a 1.2 Vpp tone near the edge.
+     - Major
+     - ``cells/capgen.tcl`` scales integrators 1 and 2 by 1.310 and 1.497 so that o1 and o2 peak 0.9 dB over the output from DC to 2 fe. ``tools/ladder.tcl`` prints the peak state gains and checks the response.
+     - Ladder check: o1 and o2 at 1.109 of the output, 35.95 dB at 2.7904 fe before and after. Swing bench (row ``swing_margin``) at ss_n40C_1v62: 0.194 V (range 0) and 0.187 V (range 1) from the rails.
+   * - R13
+     - Leaf schematics are typed out as a grid of devices, two benches carried an absolute kit path, and the crossing runs covered the high range only.
+     - Minor
+     - The crossing runs (``make crossings``) now take both ranges and the whole-filter response and supply benches. The schematics are redrawn by hand once the specification stands.
+     - Open: the crossing runs of the repaired design are not recorded yet.
+   * - R14
+     - The cascode gate line has a zero-current state of its own.
+     - Blocker
+     - A start device lifts the line from the bias-driven sink line and goes idle once the mirror conducts (1.6e-21 A at tt). The start-up bench watches each op-amp's mirror current and also starts with the cascode lines held at 0 V.
+     - Start-up bench at the three corners and both ranges. With the start device removed it reads 1000 us.
+   * - R15
+     - An lvt mirror with the scaled states puts the low-range offset near 26.6 mV.
+     - Blocker
+     - The mirror stays pfet_01v8. The cascode headroom comes from an lvt diode of the cascodes' own flavour (M1 at 96 to 109 mV, 4.8 to 5.4 thermal voltages, at ss_n40C_1v62).
+     - ``output_offset`` and ``output_offset_low``, 30 samples each, in ``signoff run signoff/filter.toml``.
+   * - R16
+     - Scaling raises voltage-type supply errors by about 2.3 dB.
+     - Major
+     - States are scaled only to 0.9 dB over the output.
+     - Supply bench at every corner and both ranges.
+   * - R17
+     - A converged step control could take CI past 30 minutes.
+     - Major
+     - The offset deck keeps the default control and runs 60 clocks, averaging over the last ten.
+     - The CPU time of the whole CI run is in the README. The check of one offset sample under both controls has not been run.
+   * - R18
+     - The loop bench kept op-amp 2's unscaled load.
+     - Minor
+     - The loop bench loads op-amp 1 with about 0.45 pF, op-amp 2 with 0.79 pF and op-amp 3 with 2.5 pF, kit MIM capacitors.
+     - Loop bench: 63.6 degrees worst (op-amp 2, ff_85C_1v98, range 1), UGB 10.9 MHz and 1.60 MHz worst at ss_n40C_1v62.
+   * - R19
+     - Ripple above fe/2 passes through Cc, and a ripple at fc - fe/2 folds into the band.
+     - Major
+     - Indirect compensation through the cascode node was tried and was unstable (-120 to -144 degrees on range 1), so the Miller design with its nulling device stays. The supply bench also runs at fc - fe/2 with the folded tone fitted, printed as the stretch row ``supply_rejection_folded``.
+     - Loop bench on the indirect variant at the three corners (scratch). ``supply_rejection_folded`` and ``supply_rejection_100k`` in ``signoff run signoff/filter.toml``.

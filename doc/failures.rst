@@ -24,6 +24,36 @@ Supply rejection, attempt 3: the loss at 85 C
 Step control of the whole-filter decks
    At ff_85C_1v98, range 0, on the landed design: default control 28.9 dB, trtol=1 35.04 dB (171 s of CPU for 200 clocks), trtol=0.5 34.83 dB (192 s). The pair agrees within 0.2 dB. The default control cost 72 s for the same run, so the converged control costs 2.4 times as much a clock. The pair is repeated on the cascoded design in the entry on the repair below.
 
+Supply rejection, repair on the cascoded design
+   The op-amps now carry NMOS-lvt cascodes on both input drains, their gate line set by a long lvt diode (MB) on the tail node and fed by a copy of the mirror (MBP). The mirror stays regular Vt for offset. With trtol=1, the whole filter reads 61.8 dB at ff_85C_1v98, range 0, but 49.7 dB at ss_n40C_1v62, range 1 (schematic op-amps, extracted bias, scratch runs of the supply deck). The one-integrator bench (``make integrator``, ``runs/integrator.txt``) shows why: at ss_n40C_1v62 on range 1 the op-amp path reads -43.6 dB (op-amp 3: -39.8 dB) against -50 to -55 dB elsewhere, because the cascode MC1 has only 84 mV across it there, with d1 about 0.15 V above the tail node while the pfet threshold is 1.13 V. A wider mirror (M3 and M4 at W=12, L=1.7, four fingers) gave -49.1 and -46.9 dB there but cost 3 dB at tt_27C_1v80 and was not adopted, since it still needs every corner, start-up, offset and supply run. The row stays pending with its best figure.
+
+Cascode gate line stuck at zero
+   The cascode gate is fed by a copy of the mirror, which conducts only when the cascodes do, so the line has a zero-current state of its own. A start device (MS3) now lifts it from the bias-driven sink line, controlled by a mirror copy (MS1) against a pull-down from the tail line (MS2), and goes idle once the mirror conducts. With MS3 removed, the start-up bench reads 1000 us on both starts at tt_27C_1v80, range 1, so a dead line reads as never started.
+
+Unbounded cascode kick
+   With MS3 alone the start device pulled the cascode line to 1.76 V at tt_27C_1v80, range 0, MB took the whole tail current and the input pair, mirror and start control all latched off (loop gain -50 dB). MS4, half of the replica M9, now bounds the kick to about 1.2 uA (range 1) and 150 nA (range 0).
+
+Cascode in triode at ss
+   With MB as a regular-Vt device at L = 18 um, the cascode line sat at 1.07 V at ss_n40C_1v62, range 1, and MC1 was in triode (5 mV across it). MB is now an lvt device, W = 0.42 um, L = 6 um, of the same flavour as the cascodes.
+
+Model bin out of range
+   The operating point failed at ss_n40C_1v62 with "Pclm negative" on an nfet_01v8 of W = 0.42 um, L = 20 um. MS2 is now L = 16 um.
+
+Op-amp 2 phase margin under the scaled load
+   Scaling raised op-amp 2's integrating-phase load from about 0.55 to 0.79 pF, and its phase margin fell to 60.3 degrees at tt_27C_1v80 and 60.0 degrees at ff_85C_1v98, range 1. The nulling device MZ went from five to four fingers, which moves the left-half-plane zero down: 66.9 and 63.6 degrees.
+
+Indirect compensation through the cascode node
+   Cc was moved from the output to the cascode source x2, without the nulling device. The direct feed-forward through Cc is gone, but the non-dominant poles become a complex pair near the square root of gm2 gmc over C1 CL, about 100 MHz by estimate (equations 1 to 7 of the op-amp paper, "CMOS Operational Amplifiers for Switched Capacitor Filter Application", section II.2, with Cc returned to a low-impedance node). The cascode runs in weak inversion on the input device's current, so gmc is near gm1 and nothing damps the inner loop. The loop gain stops falling near 6 MHz and stays at +4 to +6 dB up to a peak at 63 MHz, and the loop bench read -120 to -144 degrees of phase margin on range 1 at all three corners (range 0: 91 and 75 degrees at tt and ss, but 1.15 MHz of UGB at tt, and -136 degrees at ff). Not adopted: the Miller design with its nulling device stays. A cascode branch with its own higher current, or a damping resistor, would be needed.
+
+Bias start-up slowed by the drawn start-up nets
+   With the bias simulated from its layout, the start-up bench read 26.2 us at ss_n40C_1v62, range 0, against 14.1 us with the schematic bias. Adding 100 fF to vbp and vbn on the schematic left it at 14.1 us. The extracted netlist has about 23 fF from the kick node to the range line and 23 fF from kick to the start node, because both start-up nets ran the width of the cell on fourth-metal tracks to be joined at its left edge. The start-up nodes carry nanoamps (MS4 is a W = 0.42 um, L = 8 um pull-up), so that load delays the end of the kick.
+
+Scaled swing wider than the discrete-time figure
+   At ss_n40C_1v62 the swing bench reads o2 over 1.24 times the output's peak-to-peak, against 1.18 from the discrete-time ladder. The difference (about 0.6 dB) has not been traced. The rail margin is 0.187 V on range 1 and 0.194 V on range 0, so the swing row holds.
+
+Drawn bias
+   The first layout had too little metal3 around the via3 pads (2416 Magic DRC errors), an integer division that put one gate via on its diffusion column, device centres on the half grid that left slivers, and a loop variable that shortened the nr track, which left MN2 open from the resistor in LVS. Each was mended in the layout script.
+
 Prefilter load on the input branch
    With ideal op-amps the passband read 0.07 dB low. The input branch draws 1/(fc Cin) from the prefilter node, which is about 1% of R in both ranges. The input capacitor is now raised by 25/(16 pi) Cin/Cpre (1.0%), which cells/capgen.tcl computes.
 

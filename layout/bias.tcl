@@ -50,7 +50,8 @@ set track_pitch 1.0
 array set track {}
 
 proc drop {net x y} {
-    global track extent side
+    global track extent side span
+    lappend span($net) $x
     set key $side,$net
     if {![info exists extent($key)] || $extent($key) < $x} {
         set extent($key) $x
@@ -169,8 +170,9 @@ proc mirror_gates {dummy always switched} {
 }
 
 # tracks below the n row and above the p row
-set low_nets {vss nr vbp vbn vbps vbns start kick range range_b sink1 sink2 sink3}
-set high_nets {vdd vbp vbn vbps vbns start kick range range_b tail1 tail2 tail3}
+set low_nets {vss nr vbp vbn vbps vbns range range_b sink1 sink2 sink3}
+set high_nets {vdd vbp vbn vbps vbns range range_b tail1 tail2 tail3}
+set local_nets {start kick}
 set gap 2.0
 
 # n row
@@ -193,6 +195,13 @@ foreach name [array names device] {
 
 # p row
 set base [expr {$low_top + 3.0}]
+
+# The start-up nodes carry only nanoamps, so they are strapped between the
+# rows beside their own devices. Long tracks would add enough capacitance to
+# slow the kick's turn-off.
+set track(start) [expr {$base - 4.5}]
+set track(kick) [expr {$base - 2.5}]
+
 set x 0
 set x [expr {[place xtail sky130_fd_pr__pfet_01v8 $x $base w 1 l 2 nf 26] + $gap}]
 set x [expr {[place xmp sky130_fd_pr__pfet_01v8 $x $base w 1 l 2 nf 18] + $gap}]
@@ -320,6 +329,12 @@ foreach row {low high} {
         rect metal4 [expr {$left - 0.5}] [expr {$y - 0.2}] [expr {$extent($row,$net) + 0.2}] [expr {$y + 0.2}]
     }
 }
+foreach net $local_nets {
+    set xs [lsort -real $span($net)]
+    set y $track($net)
+    rect metal4 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
+}
+
 set k 0
 foreach net $links {
     set x [expr {-3.0 - $k * $track_pitch}]
