@@ -65,8 +65,8 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
    * - S2
      - Op-amp 3 is a larger copy, so drawing only the small op-amp leaves the heaviest-loaded amplifier without an extracted phase margin.
      - Major
-     - Op-amp 3 is its own cell (``opamp3``). When the op-amps are drawn, it gets its own layout, DRC and LVS, and its extracted phase margin and UGB under the 2 pF load are held to the same rows.
-     - Pending (layout).
+     - Op-amp 3 is its own cell (``opamp3``) with its own layout, DRC and LVS, and its extracted phase margin and UGB under the 2 pF load are held to the same rows.
+     - ``signoff run signoff/opamp.toml``: DRC and LVS pass, op-amp 3 at 58.2 degrees worst (ff_85C_1v98, range 1) and 9.44 MHz at ss_n40C_1v62, range 1, extracted.
    * - S3
      - The first whole filter gave 35 dB of supply rejection at tt_27C_1v80 against 50 dB. The op-amps' input devices couple the mirror node, which follows vdd, into the summing node through their gate-drain capacitance.
      - Blocker
@@ -75,8 +75,8 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
    * - R10
      - With ngspice's default truncation-error control the supply bench read a false tone (34 dB from the gate drive alone at ff_85C_1v98, range 0), because the ripple moves the clock edges and coarse steps turn that into charge.
      - Major
-     - The supply, response and swing decks carry ``.option trtol=1``. The entry on the 85 C path in ``doc/failures.rst`` is corrected.
-     - Scratch supply runs of the landed design at ff_85C_1v98, range 0: 35.04 dB at trtol=1 (171 s of CPU) and 34.83 dB at trtol=0.5 (192 s). The pair has not yet been repeated on the cascoded design.
+     - Every whole-filter deck (supply, response, swing, offset) carries ``.option trtol=1``. The entry on the 85 C path in ``doc/failures.rst`` is corrected.
+     - Scratch supply runs of the landed design at ff_85C_1v98, range 0: 35.04 dB at trtol=1 and 34.83 dB at trtol=0.5. On the drawn cascoded design at ss_n40C_1v62, range 1: 47.56 and 48.07 dB.
    * - R11
      - The input device's gate-drain capacitance couples the mirror node, which follows vdd, into the summing node, about -25 dB per integrator.
      - Blocker
@@ -91,12 +91,12 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - Leaf schematics are typed out as a grid of devices, two benches carried an absolute kit path, and the crossing runs covered the high range only.
      - Minor
      - The crossing runs (``make crossings``) now take both ranges and the whole-filter response and supply benches. The schematics are redrawn by hand once the specification stands.
-     - Open: the crossing runs of the repaired design are not recorded yet.
+     - ``runs/crossings.txt`` holds the block benches at the crossing corners on both ranges, with the drawn cells extracted. The whole-filter benches at the crossings were not run and are listed as pending.
    * - R14
      - The cascode gate line has a zero-current state of its own.
      - Blocker
-     - A start device lifts the line from the bias-driven sink line and goes idle once the mirror conducts (1.6e-21 A at tt). The start-up bench watches each op-amp's mirror current and also starts with the cascode lines held at 0 V.
-     - Start-up bench at the three corners and both ranges. With the start device removed it reads 1000 us.
+     - A start device lifts the line from the bias-driven sink line and goes idle once the mirror conducts (1.6e-21 A at tt). The start-up bench watches each op-amp's supply current, which a dead cascode line leaves short, and also starts with the cascode lines held at 0 V.
+     - Start-up bench at the three corners and both ranges, extracted: 18.3 us worst (ss_n40C_1v62, range 0). With the start device removed it read 1000 us (schematic, scratch run).
    * - R15
      - An lvt mirror with the scaled states puts the low-range offset near 26.6 mV.
      - Blocker
@@ -110,13 +110,13 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
    * - R17
      - A converged step control could take CI past 30 minutes.
      - Major
-     - The offset deck keeps the default control and runs 60 clocks, averaging over the last ten.
-     - The CPU time of the whole CI run is in the README. The check of one offset sample under both controls has not been run.
+     - The offset deck runs 60 clocks and averages over the last ten. One sample read -3.49 mV at the default control and -3.16 mV at trtol=1, more than 0.2 mV apart, so it takes trtol=1 too.
+     - Open: the whole CI is estimated at about an hour on 8 cores (README, run times), over the 30-minute aim.
    * - R18
      - The loop bench kept op-amp 2's unscaled load.
      - Minor
      - The loop bench loads op-amp 1 with about 0.45 pF, op-amp 2 with 0.79 pF and op-amp 3 with 2.5 pF, kit MIM capacitors.
-     - Loop bench: 63.6 degrees worst (op-amp 2, ff_85C_1v98, range 1), UGB 10.9 MHz and 1.60 MHz worst at ss_n40C_1v62.
+     - Loop bench: 63.6 degrees worst on the schematic and 55.4 degrees extracted (op-amp 2, ff_85C_1v98, range 1), UGB 9.44 and 1.46 MHz worst extracted at ss_n40C_1v62.
    * - R19
      - Ripple above fe/2 passes through Cc, and a ripple at fc - fe/2 folds into the band.
      - Major

@@ -22,10 +22,10 @@ Supply rejection, attempt 3: the loss at 85 C
    The landed design read 28.9 dB (range 0) and 29.8 dB (range 1) at ff_85C_1v98, against 36.3 dB at tt_27C_1v80, and a block split at ff_85C_1v98, range 0, put 34.0 dB on the switches' gate drive (clock generator and range buffer rippled alone). That gate-drive loss was not a circuit path. It came from ngspice's default truncation-error control: the ripple moves the clock edges by 0.1 to 0.5 ns, and coarse steps around each edge turn that shift into a charge error every clock. The same gate-drive split read 56.0, 60.6, 70.5, 34.0 and 57.3 dB at 27, 55, 70, 85 and 100 C with the default control, a dip that fits no mechanism, and 58.0 dB at 85 C with ``.option trtol=1``. The whole filter as landed reads 35.04 dB at ff_85C_1v98, range 0, with trtol=1 and 34.83 dB with trtol=0.5 (``signoff sim`` on scratch copies of the supply deck, schematic), so its real limit there is the op-amps' input coupling, as at the other corners. The supply and response decks now carry ``trtol=1``. The earlier note that blamed charge per clock in the switches at 85 C is withdrawn.
 
 Step control of the whole-filter decks
-   At ff_85C_1v98, range 0, on the landed design: default control 28.9 dB, trtol=1 35.04 dB (171 s of CPU for 200 clocks), trtol=0.5 34.83 dB (192 s). The pair agrees within 0.2 dB. The default control cost 72 s for the same run, so the converged control costs 2.4 times as much a clock. The pair is repeated on the cascoded design in the entry on the repair below.
+   At ff_85C_1v98, range 0, on the landed design: default control 28.9 dB, trtol=1 35.04 dB (171 s of CPU for 200 clocks), trtol=0.5 34.83 dB (192 s). The pair agrees within 0.2 dB. The default control cost 72 s for the same run, so the converged control costs 2.4 times as much a clock. On the cascoded design with the drawn op-amps and bias, at ss_n40C_1v62, range 1, the worst corner of the row: trtol=1 47.56 dB (846 s of CPU) and trtol=0.5 48.07 dB (1003 s), within 1 dB, so trtol=1 stays. Both were run beside a whole CI run, so their CPU times are high. One offset sample read -3.49 mV at the default control and -3.16 mV at trtol=1, more than 0.2 mV apart, so the offset deck takes trtol=1 as well.
 
 Supply rejection, repair on the cascoded design
-   The op-amps now carry NMOS-lvt cascodes on both input drains, their gate line set by a long lvt diode (MB) on the tail node and fed by a copy of the mirror (MBP). The mirror stays regular Vt for offset. With trtol=1, the whole filter reads 61.8 dB at ff_85C_1v98, range 0, but 49.7 dB at ss_n40C_1v62, range 1 (schematic op-amps, extracted bias, scratch runs of the supply deck). The one-integrator bench (``make integrator``, ``runs/integrator.txt``) shows why: at ss_n40C_1v62 on range 1 the op-amp path reads -43.6 dB (op-amp 3: -39.8 dB) against -50 to -55 dB elsewhere, because the cascode MC1 has only 84 mV across it there, with d1 about 0.15 V above the tail node while the pfet threshold is 1.13 V. A wider mirror (M3 and M4 at W=12, L=1.7, four fingers) gave -49.1 and -46.9 dB there but cost 3 dB at tt_27C_1v80 and was not adopted, since it still needs every corner, start-up, offset and supply run. The row stays pending with its best figure.
+   The op-amps now carry NMOS-lvt cascodes on both input drains, their gate line set by a long lvt diode (MB) on the tail node and fed by a copy of the mirror (MBP). The mirror stays regular Vt for offset. With trtol=1, the whole filter reads 61.8 dB at ff_85C_1v98, range 0, but 49.7 dB at ss_n40C_1v62, range 1 (schematic op-amps, extracted bias, scratch runs of the supply deck). With the op-amps drawn as well it reads 47.6 dB at ss_n40C_1v62, range 1, 49.7 dB at tt_27C_1v80, range 1, and 55.7 dB at tt_27C_1v80, range 0 (``signoff run signoff/filter.toml`` in a clean clone, and the convergence pair). The one-integrator bench (``make integrator``, ``runs/integrator.txt``) shows why: at ss_n40C_1v62 on range 1 the op-amp path reads -43.6 dB (op-amp 3: -39.8 dB) against -50 to -55 dB elsewhere, because the cascode MC1 has only 84 mV across it there, with d1 about 0.15 V above the tail node while the pfet threshold is 1.13 V. A wider mirror (M3 and M4 at W=12, L=1.7, four fingers) gave -49.1 and -46.9 dB there but cost 3 dB at tt_27C_1v80 and was not adopted, since it still needs every corner, start-up, offset and supply run. The row stays pending with its best figure.
 
 Cascode gate line stuck at zero
    The cascode gate is fed by a copy of the mirror, which conducts only when the cascodes do, so the line has a zero-current state of its own. A start device (MS3) now lifts it from the bias-driven sink line, controlled by a mirror copy (MS1) against a pull-down from the tail line (MS2), and goes idle once the mirror conducts. With MS3 removed, the start-up bench reads 1000 us on both starts at tt_27C_1v80, range 1, so a dead line reads as never started.
@@ -46,7 +46,10 @@ Indirect compensation through the cascode node
    Cc was moved from the output to the cascode source x2, without the nulling device. The direct feed-forward through Cc is gone, but the non-dominant poles become a complex pair near the square root of gm2 gmc over C1 CL, about 100 MHz by estimate (equations 1 to 7 of the op-amp paper, "CMOS Operational Amplifiers for Switched Capacitor Filter Application", section II.2, with Cc returned to a low-impedance node). The cascode runs in weak inversion on the input device's current, so gmc is near gm1 and nothing damps the inner loop. The loop gain stops falling near 6 MHz and stays at +4 to +6 dB up to a peak at 63 MHz, and the loop bench read -120 to -144 degrees of phase margin on range 1 at all three corners (range 0: 91 and 75 degrees at tt and ss, but 1.15 MHz of UGB at tt, and -136 degrees at ff). Not adopted: the Miller design with its nulling device stays. A cascode branch with its own higher current, or a damping resistor, would be needed.
 
 Bias start-up slowed by the drawn start-up nets
-   With the bias simulated from its layout, the start-up bench read 26.2 us at ss_n40C_1v62, range 0, against 14.1 us with the schematic bias. Adding 100 fF to vbp and vbn on the schematic left it at 14.1 us. The extracted netlist has about 23 fF from the kick node to the range line and 23 fF from kick to the start node, because both start-up nets ran the width of the cell on fourth-metal tracks to be joined at its left edge. The start-up nodes carry nanoamps (MS4 is a W = 0.42 um, L = 8 um pull-up), so that load delays the end of the kick.
+   With the bias simulated from its layout, the start-up bench read 26.2 us at ss_n40C_1v62, range 0, against 14.1 us with the schematic bias. Adding 100 fF to vbp and vbn on the schematic left it at 14.1 us. The extracted netlist has about 23 fF from the kick node to the range line and 23 fF from kick to the start node, because both start-up nets ran the width of the cell on fourth-metal tracks to be joined at its left edge. The start-up nodes carry nanoamps (MS4 is a W = 0.42 um, L = 8 um pull-up), so that load delays the end of the kick. The start and kick nets are now short fourth-metal straps beside the start-up devices (kick to range 0.004 fF, kick to start 1.5 fF), and the bench reads 14.1 us there with the bias alone extracted. With the op-amps drawn too and the bench watching each op-amp's supply current, the worst is 18.3 us, from the zero-current start of the cascode lines at ss_n40C_1v62, range 0, where the kick is bounded to about 150 nA.
+
+Phase margin lost to the drawn op-amps' wiring
+   The drawn op-amps carry more wiring than the schematic estimated: 120 fF (opamp) and 200 fF (opamp3) on out, 59 and 80 fF on o1, 54 and 59 fF on d1, 65 and 77 fF on tn, against estimates of 5 to 10 fF. The extracted loop bench (``signoff run signoff/opamp.toml``) reads 55.4 degrees worst (op-amp 2, ff_85C_1v98, range 1) against 63.6 degrees on the schematic, so the row holds but the 62 degree target does not, and at the crossing corners it reads 50.7 degrees (ss_n40C_1v62 with low passives, range 1) and 54.2 degrees (ff_85C_1v62, range 1). Not fixed yet. The cells are about twice the area they need, with long per-net tracks, so a denser placement (a folded M7, the Miller capacitor over the n row) is the first repair to try, before any change to Cc or the nulling device.
 
 Scaled swing wider than the discrete-time figure
    At ss_n40C_1v62 the swing bench reads o2 over 1.24 times the output's peak-to-peak, against 1.18 from the discrete-time ladder. The difference (about 0.6 dB) has not been traced. The rail margin is 0.187 V on range 1 and 0.194 V on range 0, so the swing row holds.

@@ -4,6 +4,8 @@ A voice-band anti-aliasing filter for the audio input of a SKY130 microcontrolle
 
 A first-order RC prefilter with its pole at eight times the edge removes what would alias around the clock. The ladder is an LDI leapfrog of three parasitic-insensitive integrators on MIM capacitors. Because the clock is 25 times the edge in both ranges, one capacitor array serves both, and the range pin instead scales the bias by 8. The op-amps' gm1/Cc and slew rate 2ID1/Cc then follow the clock, and their input pairs stay in weak inversion on both ranges, so gm follows current.
 
+Supply rejection sets most of the op-amp design. Each op-amp has NMOS cascodes on both input drains, so that the mirror node, which follows vdd, no longer reaches the summing node through the input device's gate-drain capacitance. The cascode gate line is set by a long diode on the tail node and has its own start device, which goes idle once the mirror conducts. Integrators 1 and 2 are scaled so that their outputs peak 0.9 dB above the filter output for any input from DC to 2 fe, which keeps every op-amp inside its swing without raising voltage-type supply errors more than needed.
+
 ```
              range_pin ──► inverters ──┬──────────────────┬──────────────┐
                                        ▼                  ▼              ▼
@@ -21,68 +23,80 @@ A first-order RC prefilter with its pole at eight times the edge removes what wo
 | vdd | supply | 1.62 to 1.98 V | analog supply, shared with nothing else in the block |
 | vss | supply | 0 V | ground |
 | agnd | input | vdd/2 | analog ground, from a source of about 1 kOhm |
-| in | input | agnd ± 0.5 V | audio input |
+| in | input | agnd ± 0.5 V | audio input, 1 Vpp full scale from DC to 2 fe |
 | out | output | agnd ± 0.5 V | filtered output, held between updates; drives the 2 pF ADC input |
 | clk | input | 0 to vdd | 50 kHz (range 0) or 400 kHz (range 1), 50% duty |
 | range_pin | input | 0 or vdd | 0: 2 kHz edge; 1: 16 kHz edge |
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with the kit's junction areas and estimated wire loads), from `signoff run signoff/filter.toml` unless the row names another run. Range 0 is the 2 kHz edge and range 1 the 16 kHz edge.
+The op-amps and the bias are drawn in Magic and every bench below simulates their extracted netlists (C-only extraction by `signoff`); the switches, clock generator, prefilter and capacitor array are still schematics with estimated wire loads. Range 0 is the 2 kHz edge and range 1 the 16 kHz edge. Each figure names its run:
 
-The figures come from the CI run of 2026-12-24 (`.ci/run` on a clean clone), whose `signoff run signoff/filter.toml` ran every bench at tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98 in both ranges. Each figure is the worst over the runs of its row; every one is from the schematic.
+- CI: `signoff run signoff/filter.toml` inside `.ci/run` in a clean clone of commit 6123d96 on 2026-12-24. That run had not finished when this table was written, so only the runs it had completed by then are quoted.
+- opamp: `signoff run signoff/opamp.toml` on the same netlists.
+- sim: `signoff sim signoff/filter.toml BENCH --corner C --at range=R`, one bench at one corner.
 
-| Row | Limit | Worst figure | Corner | Range | Status |
-|---|---|---|---|---|---|
-| function_typical: attenuation at 2.7904 fe, typical corner | ≥ 33 dB | 37.489 dB (37.489 dB on range 1) | tt_27C_1v80 | 0 and 1 | met |
-| passband: gain at 0.5 fe less the ideal response | ±0.5 dB | +0.048 dB (−0.008 to +0.048 dB) | ff_85C_1v98 | 0 | met |
-| stopband: attenuation at 2.7904 fe | ≥ 33 dB | 37.39 dB (37.39 to 37.60 dB) | ff_85C_1v98 | 1 | met |
-| supply_rejection: 20 mV ripple on vdd at 0.5 fe | ≥ 50 dB | 28.9 dB (28.9 to 37.5 dB; 35.5 dB at tt_27C_1v80 range 1) | ff_85C_1v98 | 0 | pending: three attempts recorded |
-| power_high: power from vdd | ≤ 0.35 mW | 0.224 mW (0.331 mW at ff_85C_1v98, not a row) | tt_27C_1v80 | 1 | met |
-| output_offset: mean and 3 sigma of 30 mismatch samples | ±20 mV | −8.78 mV | tt_27C_1v80 | 1 | met |
-| output_offset_low (the project's own row): the same on the low range | ±20 mV | −11.85 mV | tt_27C_1v80 | 0 | met |
-| phase_margin: each op-amp under its integrating-phase load | ≥ 55° | 69.6° (op-amps 1 and 2; op-amp 3 71.1°) | tt_27C_1v80 | 1 | met |
-| ugb_low: each op-amp, low range | ≥ 0.5 MHz | 1.71 MHz | ss_n40C_1v62 | 0 | met |
-| ugb_high: each op-amp, high range | ≥ 4 MHz | 11.42 MHz | ss_n40C_1v62 | 1 | met |
-| bias_startup: supply ramp and restart from zero current | ≤ 20 us | 10.04 us | ss_n40C_1v62 | 1 | met |
-| model_agreement | ±0.3 dB | not measured | | | pending: the model is not built yet |
-| logic_bench, logic_reset, logic_slack_slow, logic_slack_fast, logic_routing | | not measured | | | pending: the sequencer is not built yet |
-| supply_rejection_100k (stretch): 100 kHz ripple | ≥ 30 dB | 24.1 dB (24.1 to 25.3 dB) | ff_85C_1v98 | 1 | missed; printed, gates nothing |
-| thd_model (stretch) | ≤ −60 dB | not measured | | | the model is not built yet |
+| Row | Limit | Worst figure | Corner | Range | Run | Status |
+|---|---|---|---|---|---|---|
+| function_typical: attenuation at 2.7904 fe, typical corner | ≥ 33 dB | 37.41 dB | tt_27C_1v80 | 0 | CI | met |
+| passband: gain at 0.5 fe less the ideal response | ±0.5 dB | +0.045 dB (−0.008 to +0.045 dB) | ff_85C_1v98 | 0 | CI | met |
+| stopband: attenuation at 2.7904 fe | ≥ 33 dB | 36.91 dB (36.91 to 37.99 dB) | ff_85C_1v98 | 0 | CI | met |
+| supply_rejection: 20 mV ripple on vdd at 0.5 fe | ≥ 50 dB | 47.6 dB (49.7 dB at tt_27C_1v80 range 1, 55.7 dB at tt_27C_1v80 range 0) | ss_n40C_1v62 | 1 | sim with trtol=1 and 0.5 (48.1 dB); CI for tt | pending |
+| power_high: power from vdd | ≤ 0.35 mW | 0.216 mW (0.319 mW at ff_85C_1v98, not a row) | tt_27C_1v80 | 1 | CI | met |
+| output_offset, output_offset_low: 3 sigma of 30 mismatch samples | ±20 mV | not yet read; single samples at −3.0 to −3.8 mV | tt_27C_1v80 | 1 | CI (unfinished) | open |
+| phase_margin: each op-amp under its integrating-phase load | ≥ 55° | 55.4° (op-amp 2; 61.1° at ss_n40C_1v62) | ff_85C_1v98 | 1 | opamp | met |
+| ugb_low, ugb_high: each op-amp | ≥ 0.5 / 4 MHz | 1.46 / 9.44 MHz (op-amp 3) | ss_n40C_1v62 | 0 / 1 | opamp | met |
+| bias_startup: supply ramp, and restart with the core and cascode lines at zero | ≤ 20 us | 18.3 us (the restart) | ss_n40C_1v62 | 0 | sim | met |
+| swing_margin (the project's own): least distance of o1, o2 and out from a rail, 1 Vpp at 1.06 fe | ≥ 0.1 V | 0.187 V (bias extracted, op-amps schematic) | ss_n40C_1v62 | 1 | sim | met |
+| model_agreement, logic rows | | not measured | | | | pending: the model and the sequencer are not built yet |
+| supply_rejection_100k, supply_rejection_folded (stretch) | ≥ 30 / 50 dB | not yet read | | | CI (unfinished) | printed, gates nothing |
 
-The discrete-time check of the drawn capacitor ratios (`tools/ladder.tcl` on the built `capacitors` netlist, printed by every CI run) gives +0.084 dB at DC, −0.163 dB at 0.5 fe and 36.04 dB of attenuation at 2.7904 fe, both relative to DC; the input branch is 1% large on purpose, for the prefilter's load.
+The drawn cells pass DRC (KLayout and Magic) and LVS in `signoff run signoff/opamp.toml`:
 
-Not built yet: the real-number model (so the model agreement and THD rows are not measured), the range sequencer with its flow, the layout of the op-amps and bias, and the planted faults. `signoff/pending` lists each of them with every row not met.
+| Cell | Area | Picture |
+|---|---|---|
+| bias | 6139 um² | `doc/bias_layout.png` |
+| opamp | 9649 um² | `doc/opamp_layout.png` |
+| opamp3 | 15907 um² | `doc/opamp3_layout.png` |
+
+The extracted wiring is well above the schematic's estimates (out 120 to 200 fF, o1 about 60 fF), which costs the op-amps about 8 degrees of phase margin against the schematic. At two crossing corners on range 1 the margin falls under 55 degrees (`runs/crossings.txt`), and the pending list carries that case.
+
+The discrete-time check of the drawn capacitor ratios (`tools/ladder.tcl` on the built `capacitors` netlist, printed by every CI run) gives −0.078 dB at 0.5 fe and 35.95 dB of attenuation at 2.7904 fe, both relative to DC, with o1 and o2 peaking at 1.109 times the output from DC to 2 fe.
+
+Not built yet: the real-number model (so the model agreement and THD rows are not measured), the range sequencer with its flow, and the datasheet. `signoff/pending` lists each of them with every row not met.
 
 ## Running it
 
-The project needs ngspice, xschem, Tcl, the sky130A PDK under `$PDK_ROOT` and `signoff`, the sign-off command of this workplace. `signoff` judges each row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice, xschem, Magic, Tcl, the sky130A PDK under `$PDK_ROOT` and `signoff`, the sign-off command of this workplace. `signoff` judges each row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`.
 
-Build the netlists and run the response bench at the typical corner, which prints the table of its figures:
+Build the netlists and layouts and run the response bench at the typical corner, which prints the table of its figures:
 
-    make cells && signoff sim signoff/filter.toml response --corner tt_27C_1v80
+    make cells layout && signoff sim signoff/filter.toml response --corner tt_27C_1v80
 
-It runs both ranges (the high range took 72 s of CPU on one thread). Until the model is built, the model agreement and THD rows of the response bench print nothing, so the command ends with status 1 after its table.
+Until the model is built, the model agreement and THD rows of the response bench print nothing, so the command ends with status 1 after its table.
 
 Run the tests, then the whole sign-off of every configuration in `signoff/` (this is what CI runs, through `.ci/run`):
 
     make check
 
+Longer runs outside CI record their results under `runs/`: `make crossings` runs each block's shortest bench and the whole-filter response and supply benches at the crossing corners on both ranges, and `make integrator` splits one integrator's supply rejection into its op-amp and bias paths.
+
 ## Run times
 
-- One response run, `signoff sim signoff/filter.toml response --corner tt_27C_1v80 --at range=1`, on one ngspice thread, on an otherwise idle machine: 72.3 s of CPU (72.0 s user, 0.3 s system) and 71.4 s of wall time for 200 clocks, 0.36 s a clock. An earlier run beside other simulations took 165 s of CPU.
-- The whole CI, `.ci/run` on a clean clone with an empty HOME on 8 cores: 460 s of wall time and 3500 s of CPU, of which the 87 transistor runs of `signoff` (75 of them whole-filter transients: 6 response, 9 supply, 60 offset samples) took 456 s.
+- A whole-filter run now takes `trtol=1`, which costs about 2.4 times the default control a clock: 171 s of CPU for one supply run of the landed design against 72 s, and 310 s for one response run of the scaled design at tt_27C_1v80. Supply runs of the cascoded design took 850 to 1000 s each beside other simulations.
+- The whole CI on 8 cores had run for 24 minutes with the offset samples barely begun when this was written, so its time is not recorded yet. From the cost per run it is estimated at about an hour, twice the 30 minutes that the plan aims at, mainly because the 60 offset samples and the 15 supply runs now use the converged control.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
+| layout | Magic Tcl scripts of the drawn cells: `bias.tcl`, and `opamp.tcl` for both op-amps, which reads their sizes from the SPICE descriptions |
 | cells | leaf cells as SPICE descriptions (`*.cir`), the xschem schematics typed out from them by `schgen.tcl`, the capacitor array's generator `capgen.tcl`, and the top level `filter.spice` |
 | benches | ngspice decks: whole-filter benches, the op-amp loop and start-up benches, and short characterisation benches |
-| tools | Tcl measurements: the tone fit, the ideal response and the discrete-time check of the ladder |
-| tests | tcltest tests of the tools, with their inputs in `tests/cases` |
-| signoff | the locked limits, the configuration and the pending list |
-| runs | the crossing-run configuration (`make crossings`) and its recorded results |
+| tools | Tcl measurements (the tone fit, the ideal response, the discrete-time check of the ladder) and `layout_png.py`, which draws the PNG of a layout |
+| tests | tcltest tests of the tools, with their inputs in `tests/cases`, and the planted faults as patches in `tests/faults` |
+| signoff | the locked limits, the configurations (`filter.toml` of kind models for the whole filter, `opamp.toml` of kind analog for the drawn cells) and the pending list |
+| runs | the crossing-run and integrator configurations (`make crossings`, `make integrator`) and their recorded results |
 | doc | the design review table and the failure notes |
 
 The schematics in `cells/*.sch` are generated: edit the `.cir` description and run `make update-schematics`. CI checks that the committed schematics and capacitor array equal what the generators give.
