@@ -41,9 +41,9 @@ The op-amps and the bias are drawn in Magic and every bench below simulates thei
 | function_typical: attenuation at 2.7904 fe, typical corner | ≥ 33 dB | 37.41 dB | tt_27C_1v80 | 0 | CI | met |
 | passband: gain at 0.5 fe less the ideal response | ±0.5 dB | +0.045 dB (−0.008 to +0.045 dB) | ff_85C_1v98 | 0 | CI | met |
 | stopband: attenuation at 2.7904 fe | ≥ 33 dB | 36.91 dB (36.91 to 37.99 dB) | ff_85C_1v98 | 0 | CI | met |
-| supply_rejection: 20 mV ripple on vdd at 0.5 fe | ≥ 50 dB | 47.6 dB (49.7 dB at tt_27C_1v80 range 1, 55.7 dB at tt_27C_1v80 range 0) | ss_n40C_1v62 | 1 | sim with trtol=1 and 0.5 (48.1 dB); CI for tt | pending |
+| supply_rejection: 20 mV ripple on vdd at 0.5 fe | ≥ 50 dB | 47.55 dB (49.7 dB at tt_27C_1v80 range 1; 51.2, 55.7, 57.2 and 65.4 dB at the other four) | ss_n40C_1v62 | 1 | CI (48.07 dB at trtol=0.5, sim) | pending |
 | power_high: power from vdd | ≤ 0.35 mW | 0.216 mW (0.319 mW at ff_85C_1v98, not a row) | tt_27C_1v80 | 1 | CI | met |
-| output_offset, output_offset_low: 3 sigma of 30 mismatch samples | ±20 mV | not yet read; single samples at −3.0 to −3.8 mV | tt_27C_1v80 | 1 | CI (unfinished) | open |
+| output_offset, output_offset_low: mean and 3 sigma of 30 mismatch samples | ±20 mV | not yet read; the first 17 samples on range 1 lie from −5.5 to +6.8 mV | tt_27C_1v80 | 1 | CI (unfinished) | open |
 | phase_margin: each op-amp under its integrating-phase load | ≥ 55° | 55.4° (op-amp 2; 61.1° at ss_n40C_1v62) | ff_85C_1v98 | 1 | opamp | met |
 | ugb_low, ugb_high: each op-amp | ≥ 0.5 / 4 MHz | 1.46 / 9.44 MHz (op-amp 3) | ss_n40C_1v62 | 0 / 1 | opamp | met |
 | bias_startup: supply ramp, and restart with the core and cascode lines at zero | ≤ 20 us | 18.3 us (the restart) | ss_n40C_1v62 | 0 | sim | met |
