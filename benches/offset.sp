@@ -14,7 +14,8 @@ rsig source in 100
 
 * One mismatch sample read -3.49 mV at the default control and -3.16 mV at trtol=1,
 * more than 0.2 mV apart, so this deck takes the same control as the others.
-.option trtol=1
+* KLU reads within 0.01 mV of the default solver here and saves a sixth of the time.
+.option trtol=1 klu
 
 .control
 set num_threads=1

@@ -20,11 +20,11 @@ rsig source in 100
 .control
 set num_threads=1
 let step = period/20
-let stop = period*200
+let stop = period*110
 tran $&step $&stop
 
 * power over the fit window
-let start = period*100
+let start = period*60
 meas tran supply_current avg i(vdd) from=$&start to=$&stop
 let power = -supply_current*vdd*1e3
 echo "power_mw = $&power"

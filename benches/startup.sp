@@ -77,7 +77,7 @@ foreach line tail1 tail2 tail3 sink1 sink2 sink3
   let final_{$line} = i(v{$line}z)
 end
 foreach k 1 2 3
-  let final_mirror{$k} = i(vop{$k}z)
+  let final_supply{$k} = i(vop{$k}z)
 end
 
 save i(vtail1r) i(vtail2r) i(vtail3r) i(vsink1r) i(vsink2r) i(vsink3r) i(vtail1z) i(vtail2z) i(vtail3z) i(vsink1z) i(vsink2z) i(vsink3z)
@@ -101,12 +101,12 @@ foreach copy r z
 
   * each op-amp's supply current, which a dead cascode line leaves short
   foreach k 1 2 3
-    let final = op1.final_mirror{$k}
+    let final = op1.final_supply{$k}
     if abs(final) lt 1e-9
       let dead = 1
     end
-    let mirror = i(vop{$k}{$copy})
-    let outside = outside + (abs(mirror - final) gt 0.05 * abs(final))
+    let supply = i(vop{$k}{$copy})
+    let outside = outside + (abs(supply - final) gt 0.05 * abs(final))
   end
   let start_{$copy} = vecmax((outside gt 0) * time) * 1e6
   if outside[length(time) - 1] gt 0

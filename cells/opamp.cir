@@ -4,19 +4,19 @@
 XM1 x1 inn tn vss sky130_fd_pr__nfet_01v8 W=100 L=1 nf=10 $ weak inversion at 4 uA, 0.5 mV sigma
 XM2 x2 inp tn vss sky130_fd_pr__nfet_01v8 W=100 L=1 nf=10 $ matches M1
 * cascodes
-XMC1 d1 vcas x1 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=4 $ shields the summing node from the mirror node, lvt for headroom
-XMC2 o1 vcas x2 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=4 $ matches MC1, keeps both input drains balanced
+XMC1 d1 vcas x1 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1.25 nf=4 $ shields the summing node from the mirror node, lvt for headroom, L for its own gain against the mirror ripple
+XMC2 o1 vcas x2 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1.25 nf=4 $ matches MC1, keeps both input drains balanced
 * cascode bias
-XMBP vcas d1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 $ copy of the mirror, 60 nA on the high range
-XMB vcas vcas tn vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 nf=1 $ lvt like MC1, its denser Vgs gives M1 about 5 Ut of Vds at ss_n40C_1v62
+XMBP vcas d1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 $ copy of the mirror, 30 nA on the high range
+XMB vcas vcas tn vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=12 nf=1 $ lvt like MC1, long for the halved copy current, M1 and MC1 each about 5.5 Ut at ss_n40C_1v62
 * cascode start
-XMS1 on d1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 $ copy of the mirror, 120 nA, holds on high while the mirror runs
-XMS2 on tail vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 $ a fifth of the copy current, pulls on low while the mirror is off
+XMS1 on d1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 $ copy of the mirror, 60 nA, holds on high while the mirror runs
+XMS2 on tail vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 $ under half the copy current, pulls on low while the mirror is off
 XMS4 kick sink vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 $ half of M9, bounds the start current well under the tail current
 XMS3 vcas on kick vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 $ lifts vcas from its zero-current state, idle once on is high
 * mirror load
-XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1.7 nf=2 $ regular Vt for offset, gm3/gm1 0.4, pole at 3 UGB
-XM4 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1.7 nf=2 $ matches M3
+XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=1.7 nf=4 $ regular Vt for offset, wide so that d1 leaves MC1 about 0.11 V at ss_n40C_1v62
+XM4 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=1.7 nf=4 $ matches M3
 * tail and current reference
 XM8 tail tail vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 $ takes the 1 uA tail line
 XM5 tn tail vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=8 $ 8 uA tail
@@ -29,5 +29,5 @@ XM11 g sink vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 $ feeds M10
 XM10 g g sink vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.25 nf=1 $ weak inversion replica of MZ, lvt for headroom
 XMZ cz g o1 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.25 nf=4 $ four fingers of M10, Rz near 2.5/gm2 for the LHP zero under 0.79 pF
 * compensation
-XCC cz out sky130_fd_pr__cap_mim_m3_1 W=21.9 L=21.9 MF=1 $ 0.97 pF, gm1/Cc equal to opamp3
+XCC cz out sky130_fd_pr__cap_mim_m3_1 W=22.8 L=22.8 MF=1 $ 1.05 pF, 8% over gm1/Cc of opamp3 for op-amp 2's larger load and drawn wiring
 .ends

@@ -26,13 +26,13 @@ C {lab_pin.sym} 520.0 130.0 0 0 {name=l7 lab=tn}
 C {lab_pin.sym} 520.0 100.0 0 0 {name=l8 lab=vss}
 T {matches M1} 540 140 0 0 0.2 0.2 {}
 T {cascodes} 860 10 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=MC1 model=nfet_01v8_lvt spiceprefix=X W=20 L=1 nf=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=MC1 model=nfet_01v8_lvt spiceprefix=X W=20 L=1.25 nf=4}
 C {lab_pin.sym} 920.0 70.0 0 0 {name=l9 lab=d1}
 C {lab_pin.sym} 880.0 100.0 0 0 {name=l10 lab=vcas}
 C {lab_pin.sym} 920.0 130.0 0 0 {name=l11 lab=x1}
 C {lab_pin.sym} 920.0 100.0 0 0 {name=l12 lab=vss}
-T {shields the summing node from the mirror node, lvt for headroom} 940 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 100 0 0 {name=MC2 model=nfet_01v8_lvt spiceprefix=X W=20 L=1 nf=4}
+T {shields the summing node from the mirror node, lvt for headroom, L for its own gain against the mirror ripple} 940 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 100 0 0 {name=MC2 model=nfet_01v8_lvt spiceprefix=X W=20 L=1.25 nf=4}
 C {lab_pin.sym} 1320.0 70.0 0 0 {name=l13 lab=o1}
 C {lab_pin.sym} 1280.0 100.0 0 0 {name=l14 lab=vcas}
 C {lab_pin.sym} 1320.0 130.0 0 0 {name=l15 lab=x2}
@@ -44,26 +44,26 @@ C {lab_pin.sym} 1720.0 130.0 0 0 {name=l17 lab=vcas}
 C {lab_pin.sym} 1680.0 100.0 0 0 {name=l18 lab=d1}
 C {lab_pin.sym} 1720.0 70.0 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1720.0 100.0 0 0 {name=l20 lab=vdd}
-T {copy of the mirror, 60 nA on the high range} 1740 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 100 0 0 {name=MB model=nfet_01v8_lvt spiceprefix=X W=0.42 L=6 nf=1}
+T {copy of the mirror, 30 nA on the high range} 1740 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 100 0 0 {name=MB model=nfet_01v8_lvt spiceprefix=X W=0.42 L=12 nf=1}
 C {lab_pin.sym} 2120.0 70.0 0 0 {name=l21 lab=vcas}
 C {lab_pin.sym} 2080.0 100.0 0 0 {name=l22 lab=vcas}
 C {lab_pin.sym} 2120.0 130.0 0 0 {name=l23 lab=tn}
 C {lab_pin.sym} 2120.0 100.0 0 0 {name=l24 lab=vss}
-T {lvt like MC1, its denser Vgs gives M1 about 5 Ut of Vds at ss_n40C_1v62} 2140 140 0 0 0.2 0.2 {}
+T {lvt like MC1, long for the halved copy current, M1 and MC1 each about 5.5 Ut at ss_n40C_1v62} 2140 140 0 0 0.2 0.2 {}
 T {cascode start} 60 270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 360 0 0 {name=MS1 model=pfet_01v8 spiceprefix=X W=0.42 L=4 nf=1}
 C {lab_pin.sym} 120.0 390.0 0 0 {name=l25 lab=on}
 C {lab_pin.sym} 80.0 360.0 0 0 {name=l26 lab=d1}
 C {lab_pin.sym} 120.0 330.0 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 120.0 360.0 0 0 {name=l28 lab=vdd}
-T {copy of the mirror, 120 nA, holds on high while the mirror runs} 140 400 0 0 0.2 0.2 {}
+T {copy of the mirror, 60 nA, holds on high while the mirror runs} 140 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 360 0 0 {name=MS2 model=nfet_01v8 spiceprefix=X W=0.42 L=16 nf=1}
 C {lab_pin.sym} 520.0 330.0 0 0 {name=l29 lab=on}
 C {lab_pin.sym} 480.0 360.0 0 0 {name=l30 lab=tail}
 C {lab_pin.sym} 520.0 390.0 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 520.0 360.0 0 0 {name=l32 lab=vss}
-T {a fifth of the copy current, pulls on low while the mirror is off} 540 400 0 0 0.2 0.2 {}
+T {under half the copy current, pulls on low while the mirror is off} 540 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 360 0 0 {name=MS4 model=pfet_01v8 spiceprefix=X W=1 L=0.5 nf=1}
 C {lab_pin.sym} 920.0 390.0 0 0 {name=l33 lab=kick}
 C {lab_pin.sym} 880.0 360.0 0 0 {name=l34 lab=sink}
@@ -77,13 +77,13 @@ C {lab_pin.sym} 1320.0 330.0 0 0 {name=l39 lab=kick}
 C {lab_pin.sym} 1320.0 360.0 0 0 {name=l40 lab=vdd}
 T {lifts vcas from its zero-current state, idle once on is high} 1340 400 0 0 0.2 0.2 {}
 T {mirror load} 1660 270 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 360 0 0 {name=M3 model=pfet_01v8 spiceprefix=X W=6 L=1.7 nf=2}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 360 0 0 {name=M3 model=pfet_01v8 spiceprefix=X W=12 L=1.7 nf=4}
 C {lab_pin.sym} 1720.0 390.0 0 0 {name=l41 lab=d1}
 C {lab_pin.sym} 1680.0 360.0 0 0 {name=l42 lab=d1}
 C {lab_pin.sym} 1720.0 330.0 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1720.0 360.0 0 0 {name=l44 lab=vdd}
-T {regular Vt for offset, gm3/gm1 0.4, pole at 3 UGB} 1740 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 360 0 0 {name=M4 model=pfet_01v8 spiceprefix=X W=6 L=1.7 nf=2}
+T {regular Vt for offset, wide so that d1 leaves MC1 about 0.11 V at ss_n40C_1v62} 1740 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 360 0 0 {name=M4 model=pfet_01v8 spiceprefix=X W=12 L=1.7 nf=4}
 C {lab_pin.sym} 2120.0 390.0 0 0 {name=l45 lab=o1}
 C {lab_pin.sym} 2080.0 360.0 0 0 {name=l46 lab=d1}
 C {lab_pin.sym} 2120.0 330.0 0 0 {name=l47 lab=vdd}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 520.0 910.0 0 0 {name=l79 lab=o1}
 C {lab_pin.sym} 520.0 880.0 0 0 {name=l80 lab=vss}
 T {four fingers of M10, Rz near 2.5/gm2 for the LHP zero under 0.79 pF} 540 920 0 0 0.2 0.2 {}
 T {compensation} 860 790 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 880 0 0 {name=CC model=cap_mim_m3_1 spiceprefix=X W=21.9 L=21.9 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 880 0 0 {name=CC model=cap_mim_m3_1 spiceprefix=X W=22.8 L=22.8 MF=1}
 C {lab_pin.sym} 900.0 850.0 0 0 {name=l81 lab=cz}
 C {lab_pin.sym} 900.0 910.0 0 0 {name=l82 lab=out}
-T {0.97 pF, gm1/Cc equal to opamp3} 940 920 0 0 0.2 0.2 {}
+T {1.05 pF, 8% over gm1/Cc of opamp3 for op-amp 2's larger load and drawn wiring} 940 920 0 0 0.2 0.2 {}

@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - Op-amp 3 is a larger copy, so drawing only the small op-amp leaves the heaviest-loaded amplifier without an extracted phase margin.
      - Major
      - Op-amp 3 is its own cell (``opamp3``) with its own layout, DRC and LVS, and its extracted phase margin and UGB under the 2 pF load are held to the same rows.
-     - ``signoff run signoff/opamp.toml``: DRC and LVS pass, op-amp 3 at 58.2 degrees worst (ff_85C_1v98, range 1) and 9.44 MHz at ss_n40C_1v62, range 1, extracted.
+     - ``signoff run signoff/opamp.toml``: DRC and LVS pass, op-amp 3 at 62.1 degrees worst (ff_85C_1v98, range 1) and 10.8 MHz at ss_n40C_1v62, range 1, extracted.
    * - S3
      - The first whole filter gave 35 dB of supply rejection at tt_27C_1v80 against 50 dB. The op-amps' input devices couple the mirror node, which follows vdd, into the summing node through their gate-drain capacitance.
      - Blocker
@@ -76,12 +76,12 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - With ngspice's default truncation-error control the supply bench read a false tone (34 dB from the gate drive alone at ff_85C_1v98, range 0), because the ripple moves the clock edges and coarse steps turn that into charge.
      - Major
      - Every whole-filter deck (supply, response, swing, offset) carries ``.option trtol=1``. The entry on the 85 C path in ``doc/failures.rst`` is corrected.
-     - Scratch supply runs of the landed design at ff_85C_1v98, range 0: 35.04 dB at trtol=1 and 34.83 dB at trtol=0.5. On the drawn cascoded design at ss_n40C_1v62, range 1: 47.56 and 48.07 dB.
+     - Scratch supply runs of the landed design at ff_85C_1v98, range 0: 35.04 dB at trtol=1 and 34.83 dB at trtol=0.5. On the first drawn cascoded design at ss_n40C_1v62, range 1: 47.56 and 48.07 dB, and 41.4 dB at trtol=2. The offset deck: +0.03 mV at trtol=1, +0.01 mV at trtol=0.5 and -0.63 mV at trtol=2 (tt_27C_1v80, range 1, nominal).
    * - R11
      - The input device's gate-drain capacitance couples the mirror node, which follows vdd, into the summing node, about -25 dB per integrator.
      - Blocker
-     - NMOS-lvt cascodes on both input drains, their gate line from a long lvt diode on the tail node fed by a mirror copy, with a regular-Vt mirror.
-     - ``make integrator`` (``runs/integrator.txt``): -50 to -55.5 dB per integrator for the op-amp path except ss_n40C_1v62 on range 1 (-43.6 dB, op-amp 3 -39.8 dB). Whole filter with trtol=1: 61.8 dB at ff_85C_1v98 range 0, 49.7 dB at ss_n40C_1v62 range 1 (scratch runs). Still pending at ss.
+     - NMOS-lvt cascodes on both input drains, their gate line from a long lvt diode on the tail node fed by a mirror copy, with a regular-Vt mirror. The mirror is twice as wide and the diode and cascodes longer, so that M1 and MC1 each keep about 5.6 thermal voltages at ss_n40C_1v62.
+     - Whole filter with trtol=1, op-amps and bias extracted (scratch ``signoff sim`` runs): 51.6 to 66.6 dB at five of the six corner and range pairs, 49.1 dB at ss_n40C_1v62, range 0, which stays pending after three attempts on the cascoded design.
    * - R12
      - The ladder's states were not scaled, so o2 swung rail to rail for a 1.2 Vpp tone near the edge.
      - Major
@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - Leaf schematics are typed out as a grid of devices, two benches carried an absolute kit path, and the crossing runs covered the high range only.
      - Minor
      - The crossing runs (``make crossings``) now take both ranges and the whole-filter response and supply benches. The schematics are redrawn by hand once the specification stands.
-     - ``runs/crossings.txt`` holds the block benches at the crossing corners on both ranges, with the drawn cells extracted. The whole-filter benches at the crossings were not run and are listed as pending.
+     - ``runs/crossings.txt`` holds the block benches and the whole-filter response and supply benches at the four crossing corners on both ranges, with the drawn cells extracted.
    * - R14
      - The cascode gate line has a zero-current state of its own.
      - Blocker
@@ -111,12 +111,12 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - A converged step control could take CI past 30 minutes.
      - Major
      - The offset deck runs 60 clocks and averages over the last ten. One sample read -3.49 mV at the default control and -3.16 mV at trtol=1, more than 0.2 mV apart, so it takes trtol=1 too.
-     - Open: the whole CI is estimated at about an hour on 8 cores (README, run times), over the 30-minute aim.
+     - Open: trtol=2 and a shorter supply run do not reproduce the figures, so only the response deck was shortened (110 clocks) and the offset deck takes the KLU solver. CI still takes about an hour on 8 cores (README, run times), which the pending list carries.
    * - R18
      - The loop bench kept op-amp 2's unscaled load.
      - Minor
      - The loop bench loads op-amp 1 with about 0.45 pF, op-amp 2 with 0.79 pF and op-amp 3 with 2.5 pF, kit MIM capacitors.
-     - Loop bench: 63.6 degrees worst on the schematic and 55.4 degrees extracted (op-amp 2, ff_85C_1v98, range 1), UGB 9.44 and 1.46 MHz worst extracted at ss_n40C_1v62.
+     - Loop bench, extracted after the denser layout: 62.1 degrees worst (op-amp 3, ff_85C_1v98, range 1), 56.4 degrees at the crossing corner ss_n40C_1v62 with low passives, UGB 9.88 and 1.54 MHz worst (op-amp 2, ss_n40C_1v62).
    * - R19
      - Ripple above fe/2 passes through Cc, and a ripple at fc - fe/2 folds into the band.
      - Major

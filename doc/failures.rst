@@ -24,8 +24,20 @@ Supply rejection, attempt 3: the loss at 85 C
 Step control of the whole-filter decks
    At ff_85C_1v98, range 0, on the landed design: default control 28.9 dB, trtol=1 35.04 dB (171 s of CPU for 200 clocks), trtol=0.5 34.83 dB (192 s). The pair agrees within 0.2 dB. The default control cost 72 s for the same run, so the converged control costs 2.4 times as much a clock. On the cascoded design with the drawn op-amps and bias, at ss_n40C_1v62, range 1, the worst corner of the row: trtol=1 47.56 dB (846 s of CPU) and trtol=0.5 48.07 dB (1003 s), within 1 dB, so trtol=1 stays. Both were run beside a whole CI run, so their CPU times are high. One offset sample read -3.49 mV at the default control and -3.16 mV at trtol=1, more than 0.2 mV apart, so the offset deck takes trtol=1 as well.
 
+Step control and solver, second pass
+   Looser or cheaper settings were tried to bring CI time down, all with ``signoff sim`` on scratch copies of the decks, drawn op-amps and bias. With ``trtol=2`` the supply deck read 41.4 dB at ss_n40C_1v62, range 1 (421 s of CPU) against 47.6 dB at trtol=1, and the offset deck read -0.63 mV at tt_27C_1v80, range 1, nominal (138 s) against +0.03 mV at trtol=1 (216 s) and +0.01 mV at trtol=0.5 (211 s). So trtol=1 stays in every deck, and the offset deck is now shown converged as well. The KLU solver at trtol=1 read +0.03 mV on the offset deck (179 s), so the offset deck takes it. On the supply deck the same KLU run read 50.1 dB (632 s) where the default solver reads 47.6 dB, so at ss_n40C_1v62 on range 1 the figure carries about 2.5 dB of numerical spread, and the supply deck keeps the default solver. Refitting the supply records of the CI run over one period of the ripple (50 clocks) gave 44.5 to 51.8 dB at ss_n40C_1v62 on range 1 within clocks 100 to 200, and 31.7 dB against 65.4 dB at ff_85C_1v98 on range 0 for clocks 50 to 100, so the supply run cannot be shortened. The response figures from clocks 60 to 110 lie within 0.2 dB of the 100-clock fit (attenuation) and 0.01 dB (gain), so the response deck now stops at 110 clocks. A supply deck with a clean copy of the filter beside the rippled one, to subtract the shared numerical error, did not finish within 30 minutes and was dropped.
+
 Supply rejection, repair on the cascoded design
    The op-amps now carry NMOS-lvt cascodes on both input drains, their gate line set by a long lvt diode (MB) on the tail node and fed by a copy of the mirror (MBP). The mirror stays regular Vt for offset. With trtol=1, the whole filter reads 61.8 dB at ff_85C_1v98, range 0, but 49.7 dB at ss_n40C_1v62, range 1 (schematic op-amps, extracted bias, scratch runs of the supply deck). With the op-amps drawn as well it reads 47.6 dB at ss_n40C_1v62, range 1, 49.7 dB at tt_27C_1v80, range 1, and 55.7 dB at tt_27C_1v80, range 0 (``signoff run signoff/filter.toml`` in a clean clone, and the convergence pair). The one-integrator bench (``make integrator``, ``runs/integrator.txt``) shows why: at ss_n40C_1v62 on range 1 the op-amp path reads -43.6 dB (op-amp 3: -39.8 dB) against -50 to -55 dB elsewhere, because the cascode MC1 has only 84 mV across it there, with d1 about 0.15 V above the tail node while the pfet threshold is 1.13 V. A wider mirror (M3 and M4 at W=12, L=1.7, four fingers) gave -49.1 and -46.9 dB there but cost 3 dB at tt_27C_1v80 and was not adopted, since it still needs every corner, start-up, offset and supply run. The row stays pending with its best figure.
+
+Supply rejection on the cascoded design, the mirror node path
+   With the ripple on one op-amp device at a time and the rest clean (one-integrator bench, op-amp 1, range 1), M3 gives +0.90 and M4 -0.84 of the ripple at the output, MBP -0.07 and M6 +0.002, while the replica, the nulling branch and the start devices give under 3e-5 each. The large terms cancel only when the mirror, its copies and M6 see the same supply, so a clean supply on one group alone reads worse (-23 to -29 dB). What is left comes from the mirror node d1, which follows vdd through the diode and reaches the input drain x1 through MC1: per unit of ripple, x1 carries 0.017 at tt_27C_1v80 and 0.049 at ss_n40C_1v62, against 0.014 and 0.0175 on x2. From x1 it reaches the summing node through the gate-drain capacitance of M1 and the current difference against x2. At ss_n40C_1v62 MC1 is at the edge of triode (84 mV), and at tt_27C_1v80 its channel-length modulation at L = 1 um sets the ripple on x1. A longer MB alone (L = 12 um) gave -53.6 dB at tt_27C_1v80 but -34.6 dB at ss_n40C_1v62, because MC1 then runs in triode, and a wider mirror alone halves the current of the copies MBP and MS1, which lowers the cascode line.
+
+Supply rejection on the cascoded design, attempt 2: wider mirror, longer MB
+   M3 and M4 at W = 12 um, four fingers (op-amp 3: W = 15 um), and MB at L = 10 um, to give d1 headroom without lowering the cascode line. One integrator improved by 7 to 9 dB at ss_n40C_1v62, range 1 (-56.5 dB with op-amp and bias rippled), but the whole filter only from 49.2 to 49.8 dB there and it fell from 66.8 to 60.8 dB at tt_27C_1v80, range 1 (schematic op-amps, extracted bias, trtol=1, scratch runs). Not adopted.
+
+Supply rejection on the cascoded design, attempt 3: longer MB and cascodes
+   As attempt 2, with MB at L = 12 um and the cascodes at L = 1.25 um. At ss_n40C_1v62, range 1, M1 and MC1 now have 114 and 113 mV (5.7 and 5.6 Ut). The whole filter read 58.4 dB at ss_n40C_1v62, range 1, 59.3 dB at tt_27C_1v80, range 1, and 55.2 dB at ss_n40C_1v62, range 0, on schematic op-amps with the bias extracted. The schematic loop bench reads 61.0 degrees worst (op-amp 2, ff_85C_1v98, range 1), 63.5 degrees at tt_27C_1v80, UGB 14.2 to 16.4 MHz at tt and at least 62.9 dB of loop gain at fe/2 everywhere; start-up is 14.4 us worst and the systematic offset +0.06 to +0.25 mV. Adopted, and drawn with the denser op-amp layout (below). Drawn and extracted, with the Cc and MZ changes of the phase-margin entry below, the whole filter reads 49.1 dB at ss_n40C_1v62, range 0, 51.6 dB at ss_n40C_1v62, range 1, 55.1 and 52.5 dB at tt_27C_1v80, and 66.6 and 62.9 dB at ff_85C_1v98 (scratch ``signoff sim`` runs of the supply deck with trtol=1, op-amps and bias extracted). Before those two changes the drawn filter read 48.6, 53.5, 54.9, 54.5, 61.9 and 65.1 dB in the same order. Range 1 now holds the row at every corner, but ss_n40C_1v62 on range 0 fell from 51.2 to 49.1 dB. That is within the 2.5 dB of numerical spread found at ss_n40C_1v62, but it is recorded as read, and the row stays pending with that figure after three attempts on the cascoded design.
 
 Cascode gate line stuck at zero
    The cascode gate is fed by a copy of the mirror, which conducts only when the cascodes do, so the line has a zero-current state of its own. A start device (MS3) now lifts it from the bias-driven sink line, controlled by a mirror copy (MS1) against a pull-down from the tail line (MS2), and goes idle once the mirror conducts. With MS3 removed, the start-up bench reads 1000 us on both starts at tt_27C_1v80, range 1, so a dead line reads as never started.
@@ -49,7 +61,7 @@ Bias start-up slowed by the drawn start-up nets
    With the bias simulated from its layout, the start-up bench read 26.2 us at ss_n40C_1v62, range 0, against 14.1 us with the schematic bias. Adding 100 fF to vbp and vbn on the schematic left it at 14.1 us. The extracted netlist has about 23 fF from the kick node to the range line and 23 fF from kick to the start node, because both start-up nets ran the width of the cell on fourth-metal tracks to be joined at its left edge. The start-up nodes carry nanoamps (MS4 is a W = 0.42 um, L = 8 um pull-up), so that load delays the end of the kick. The start and kick nets are now short fourth-metal straps beside the start-up devices (kick to range 0.004 fF, kick to start 1.5 fF), and the bench reads 14.1 us there with the bias alone extracted. With the op-amps drawn too and the bench watching each op-amp's supply current, the worst is 18.3 us, from the zero-current start of the cascode lines at ss_n40C_1v62, range 0, where the kick is bounded to about 150 nA.
 
 Phase margin lost to the drawn op-amps' wiring
-   The drawn op-amps carry more wiring than the schematic estimated: 120 fF (opamp) and 200 fF (opamp3) on out, 59 and 80 fF on o1, 54 and 59 fF on d1, 65 and 77 fF on tn, against estimates of 5 to 10 fF. The extracted loop bench (``signoff run signoff/opamp.toml``) reads 55.4 degrees worst (op-amp 2, ff_85C_1v98, range 1) against 63.6 degrees on the schematic, so the row holds but the 62 degree target does not, and at the crossing corners it reads 50.7 degrees (ss_n40C_1v62 with low passives, range 1) and 54.2 degrees (ff_85C_1v62, range 1). Not fixed yet. The cells are about twice the area they need, with long per-net tracks, so a denser placement (a folded M7, the Miller capacitor over the n row) is the first repair to try, before any change to Cc or the nulling device.
+   The first drawn op-amps carried more wiring than the schematic estimated: 120 fF (opamp) and 200 fF (opamp3) on out, 59 and 80 fF on o1, 54 and 59 fF on d1, 65 and 77 fF on tn, against estimates of 5 to 10 fF. The extracted loop bench (``signoff run signoff/opamp.toml``) read 55.4 degrees worst (op-amp 2, ff_85C_1v98, range 1) against 63.6 degrees on the schematic, and at the crossing corners 50.7 degrees (ss_n40C_1v62 with low passives, range 1) and 54.2 degrees (ff_85C_1v62, range 1). The cells were about twice the area they needed, with every shared net running the width of the cell to a link at its left edge. The layout now hangs the n row under one routing channel with the p row above it, runs each track only between its first and last drop, folds M7 into pieces of at most 14 fingers in both rows, draws neighbouring cascode fingers as one two-finger device and places Cc across the channel at the right. On the same circuit the wiring fell from 551 to 358 fF (opamp) and from 752 to 517 fF (opamp3), o1 to 23 and 39 fF, and the areas to 7005 and 10908 um². The worst extracted margin rose to 61.3 degrees (op-amp 2, ff_85C_1v98, range 1), with every other corner at 62 degrees or more. With every op-amp wire removed in a scaled copy of the extracted netlist, op-amp 2 reads 65.7 degrees there, and much of what is left on x1, x2 and tn is coupling inside the kit's input-pair devices. The wider mirror of the supply repair (attempt 3 above) then moved the mirror pole down, and op-amp 2 read 58.4 degrees at ff_85C_1v98 and 60.4 degrees at tt_27C_1v80 on range 1, op-amp 3 58.9 and 60.2 degrees. Op-amp 2's Cc went from 0.97 to 1.05 pF and op-amp 3's MZ from eight to six fingers, and the worst extracted margin is now 62.1 degrees (op-amp 3, ff_85C_1v98, range 1), with 13.0 MHz of UGB for op-amp 2 at tt_27C_1v80 on range 1 and 2.02 MHz on range 0. Three fingers on op-amp 2's MZ read 51.2 degrees at ff_85C_1v98 and were dropped.
 
 Scaled swing wider than the discrete-time figure
    At ss_n40C_1v62 the swing bench reads o2 over 1.24 times the output's peak-to-peak, against 1.18 from the discrete-time ladder. The difference (about 0.6 dB) has not been traced. The rail margin is 0.187 V on range 1 and 0.194 V on range 0, so the swing row holds.

@@ -81,16 +81,21 @@ proc via3 {x y} {
     pad via3 $x $y 0.32 0.32
 }
 
-# one fourth-metal track per net, reached on third metal
+# one fourth-metal track per net and row, reached on third metal
 set track_pitch 1.0
 array set track {}
+set drops {}
 
 proc drop {net x y} {
-    global track extent side
+    global track span side drops
     set key $side,$net
-    if {![info exists extent($key)] || $extent($key) < $x} {
-        set extent($key) $x
+    if {[info exists span($key)]} {
+        lassign $span($key) low high
+        set span($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set span($key) [list $x $x]
     }
+    lappend drops $x
     via2 $x $y
     set level $track($net)
     rect metal3 [expr {$x - 0.15}] [expr {min($y, $level)}] [expr {$x + 0.15}] [expr {max($y, $level)}]
@@ -100,13 +105,18 @@ proc drop {net x y} {
 # device placement
 array set device {}
 
-proc place {name type x y args} {
+# A device hangs from y when top is set, otherwise it stands on y.
+proc place {name type x y top args} {
     global device
     if {[string match *fet* $type]} {
         lappend args guard 1 topc 1 botc 0
     }
     magic::gencell sky130::$type $name {*}$args
     select cell $name
+    set bounds [box values]
+    if {$top} {
+        set y [expr {$y - ([lindex $bounds 3] - [lindex $bounds 1]) / 200.0}]
+    }
     move to [grid $x]um [grid $y]um
     set bounds [box values]
     select clear
@@ -144,11 +154,13 @@ proc via1_flat {x y} {
     pad via1 $x $y 0.26 0.26
 }
 
-# Every diffusion column and every gate contact drops to its own net's track.
+# Every diffusion column and every gate contact drops to its own net's track,
+# a column from the end of its contact strip nearest the track.
 # The generator centres the guard ring, so with gate contacts on top only the
 # diffusion sits 0.155 um (n) or 0.18 um (p) below the centre.
 # Fingers under 0.71 um of pitch are too close for a drop each, so there the
-# columns of one net are strapped on second metal and drop once.
+# columns of one net are strapped on second metal and drop once, at the
+# ends, and the gate drops next to the left end.
 # Under 0.35 um of length a device of several fingers has the contacts of even
 # fingers below the diffusion and of odd fingers above it.
 proc wire_fet {name kind w l columns gates {jog 0}} {
@@ -185,16 +197,20 @@ proc wire_fet {name kind w l columns gates {jog 0}} {
         drop [lindex $columns 0] $first [dict get $level [lindex $columns 0]]
         drop [lindex $columns 1] $last [dict get $level [lindex $columns 1]]
     } else {
+        global track
         set k 0
         foreach net $columns {
             set x [expr {$cx + ($k - $nf / 2.0) * $pitch}]
-            via1 $x $mid
             if {$jog} {
+                via1 $x $mid
                 set to [expr {$x + ($k == 0 ? -0.6 : 0.6)}]
                 rect metal2 [expr {min($x, $to)}] [expr {$mid - 0.13}] [expr {max($x, $to)}] [expr {$mid + 0.13}]
-                set x $to
+                drop $net $to $mid
+            } else {
+                set y [expr {$mid + ($track($net) > $mid ? 1 : -1) * ($w / 2.0 - 0.25)}]
+                via1 $x $y
+                drop $net $x $y
             }
-            drop $net $x $mid
             incr k
         }
     }
@@ -233,7 +249,9 @@ proc wire_fet {name kind w l columns gates {jog 0}} {
         set x2 [expr {$cx + ($k - 0.5 - $nf / 2.0) * $pitch}]
         rect metal1 $x1 [expr {$gate_y - 0.16}] $x2 [expr {$gate_y + 0.07}]
         set x [expr {$cx + (($first + $k - 1) / 2 + 0.5 - $nf / 2.0) * $pitch}]
-        if {$strap} {
+        if {$strap && $nf > 2} {
+            set x [expr {$cx + (1.5 - $nf / 2.0) * $pitch}]
+        } elseif {$strap} {
             set x [expr {$cx - $pitch / 2.0}]
         }
         via1 $x $gate_y
@@ -278,97 +296,121 @@ proc finger {name} {
     return [expr {double([param $name w]) / [param $name nf]}]
 }
 
-# cascodes interleaved finger by finger (ABBA)
-set cascodes {}
+proc kind {name} {
+    return [expr {[string match *pfet* [param $name type]] ? "p" : "n"}]
+}
+
+# derived device of one or more fingers of another
+proc share {name from nf} {
+    global size
+    set size($name) [dict replace $size($from) w [expr {[finger $from] * $nf}] nf $nf]
+}
+
+# Cascodes interleaved finger by finger (ABBA), neighbouring fingers of one
+# device drawn as one device of two fingers.
+set sequence {}
 for {set k 0} {$k < [param xmc1 nf]} {incr k} {
-    foreach name [expr {$k % 2 ? {xmc2 xmc1} : {xmc1 xmc2}}] {
-        set size(${name}_$k) [dict replace $size($name) w [finger $name] nf 1]
-        lappend cascodes ${name}_$k
+    lappend sequence {*}[expr {$k % 2 ? {xmc2 xmc1} : {xmc1 xmc2}}]
+}
+set cascodes {}
+set run 0
+foreach name $sequence next [lrange $sequence 1 end] {
+    incr run
+    if {$next ne $name} {
+        share ${name}_[llength $cascodes] $name $run
+        lappend cascodes ${name}_[llength $cascodes]
+        set run 0
     }
 }
 
-# rows of devices: combined pairs first, then single devices
-set low_single [concat $cascodes {xmb xm5 xmz xm10 xms2 xm8 xm7}]
-set high_single {xmbp xms1 xm6 xm11 xm9 xms4 xms3}
-set gap 2.0
+# M7 folded into pieces of at most 14 fingers, half of them in each row
+set nf7 [param xm7 nf]
+set count [expr {2 * int(ceil($nf7 / 28.0))}]
+set sink_low {}
+set sink_high {}
+for {set k 0} {$k < $count} {incr k} {
+    set nf [expr {($nf7 * ($k + 1)) / $count - ($nf7 * $k) / $count}]
+    share xm7_$k xm7 $nf
+    lappend [expr {$k % 2 ? "sink_high" : "sink_low"}] xm7_$k
+}
 
 foreach name {xm1 xm3} {
     if {[param $name nf] % 2} {
         error "$name needs an even number of fingers for its common-centroid row"
     }
 }
-set pair_fingers [expr {2 * [param xm1 nf] + 2}]
-set mirror_fingers [expr {2 * [param xm3 nf] + 2}]
+share xpair xm1 [expr {2 * [param xm1 nf] + 2}]
+share xmirror xm3 [expr {2 * [param xm3 nf] + 2}]
 
-# n row
-set x 0
-set x [expr {[place xpair [param xm1 type] $x 0 w [finger xm1] l [param xm1 l] nf $pair_fingers] + $gap}]
-foreach name $low_single {
-    set x [expr {[place $name [param $name type] $x 0 w [finger $name] l [param $name l] nf [param $name nf]] + $gap}]
-}
-set right $x
+# rows, left to right: the low row hangs under the channel, the high row stands on it
+set low_row [concat xm5 xpair xmb $cascodes xmz xm10 $sink_low]
+set high_row [concat xms2 xm8 xms3 xms4 xms1 xmbp xmirror xm6 xm11 xm9 $sink_high]
 
-set low_top 0
-foreach name [array names device] {
-    set low_top [expr {max($low_top, [lindex $device($name) 3])}]
-}
-
-# p row
-set base [expr {$low_top + 3.0}]
-set x 0
-set x [expr {[place xmirror [param xm3 type] $x $base w [finger xm3] l [param xm3 l] nf $mirror_fingers] + $gap}]
-foreach name $high_single {
-    set x [expr {[place $name [param $name type] $x $base w [finger $name] l [param $name l] nf [param $name nf]] + $gap}]
-}
-set right [expr {max($right, $x)}]
-
-set high_bottom 0
-foreach name [array names device] {
-    set high_bottom [expr {max($high_bottom, [lindex $device($name) 3])}]
-}
-
-# compensation capacitor beyond both rows
-set capacitor [param xcc nets]
-place xcc [param xcc type] $right 0 w [param xcc w] l [param xcc l]
-lassign [center xcc] cap_x cap_y
-set cap_w [param xcc w]
-
-# tracks
-set low_nets {vss tn x1 x2 inn inp tail d1 o1 vcas on g sink out cz}
-set high_nets {vdd d1 o1 vcas on g sink out kick}
-set k 0
-foreach net $low_nets {
-    set track(low,$net) [expr {-2.0 - $k * $track_pitch}]
-    incr k
-}
-set k 0
-foreach net $high_nets {
-    set track(high,$net) [expr {$high_bottom + 2.0 + $k * $track_pitch}]
-    incr k
-}
-set links {}
-foreach net $high_nets {
-    if {[lsearch $low_nets $net] >= 0} {
-        lappend links $net
+# Channel tracks from the bottom up, one half for each row. A net used by
+# both rows gets a track in each half and one link between them. The nets
+# the phase margin is most sensitive to run next to their own row, because
+# their drops outnumber their single link, and o1 keeps a blank slot on
+# each side.
+set low_nets {x1 x2 - o1 - d1 tn inn inp vcas cz g sink tail out}
+set high_nets {out tail sink g on kick vcas d1 - o1 -}
+set y 1.5
+foreach row {low high} {
+    foreach net [set ${row}_nets] {
+        if {$net ne "-"} {
+            set track($row,$net) $y
+        }
+        set y [expr {$y + $track_pitch}]
     }
 }
-set left [expr {-3.0 - [llength $links] * $track_pitch}]
+set channel_top [expr {$y + 0.5}]
+
+# devices, with wider gaps where n-wells or well types meet
+proc gap {left right} {
+    if {$left eq ""} {
+        return 0
+    }
+    set pair [kind $left][kind $right]
+    return [dict get {nn 1.4 pp 1.4 np 2.0 pn 2.0} $pair]
+}
+
+set right 0
+foreach row {low high} y [list 0 $channel_top] top {1 0} {
+    set x 0
+    set previous ""
+    foreach name [set ${row}_row] {
+        set x [expr {$x + [gap $previous $name]}]
+        set x [place $name [param $name type] $x $y $top w [finger $name] l [param $name l] nf [param $name nf]]
+        set previous $name
+    }
+    set right [expr {max($right, $x)}]
+}
+
+# supply tracks outside the rows
+set low_bottom 0
+set high_top 0
+foreach name [array names device] {
+    set low_bottom [expr {min($low_bottom, [lindex $device($name) 1])}]
+    set high_top [expr {max($high_top, [lindex $device($name) 3])}]
+}
+set track(low,vss) [expr {$low_bottom - 1.5}]
+set track(high,vss) [expr {$high_top + 1.5}]
+set track(high,vdd) [expr {$high_top + 1.5 + $track_pitch}]
 
 proc use_tracks {name} {
-    global track low_nets high_nets side
+    global track side
     set side $name
-    foreach net [set ${side}_nets] {
-        set track($net) $track($side,$net)
+    foreach key [array names track $side,*] {
+        set track([lindex [split $key ,] 1]) $track($key)
     }
 }
 
-proc wire_single {name kind} {
+proc wire_single {name} {
     lassign [param $name nets] drain gate source
     set nf [param $name nf]
-    wire_fet $name $kind [finger $name] [param $name l] [plain_columns $drain $source $nf] [lrepeat $nf $gate] [expr {$nf == 1}]
+    wire_fet $name [kind $name] [finger $name] [param $name l] [plain_columns $drain $source $nf] [lrepeat $nf $gate] [expr {$nf == 1}]
 }
 
-# n row wiring
+# low row wiring
 use_tracks low
 lassign [param xm1 nets] drain_a gate_a tail_node
 lassign [param xm2 nets] drain_b gate_b
@@ -376,14 +418,14 @@ set pairs [expr {[param xm1 nf] / 2}]
 wire_fet xpair n [finger xm1] [param xm1 l] \
     [centroid_columns $tail_node $drain_a $drain_b $pairs] \
     [centroid_gates $drain_a $gate_a $gate_b $pairs]
-foreach name $low_single {
-    wire_single $name n
-}
-foreach name [concat xpair $low_single] {
+foreach name $low_row {
+    if {$name ne "xpair"} {
+        wire_single $name
+    }
     tap $name vss
 }
 
-# p row wiring
+# high row wiring
 use_tracks high
 lassign [param xm3 nets] drain_a gate_a supply
 lassign [param xm4 nets] drain_b
@@ -391,52 +433,91 @@ set pairs [expr {[param xm3 nf] / 2}]
 wire_fet xmirror p [finger xm3] [param xm3 l] \
     [centroid_columns $supply $drain_a $drain_b $pairs] \
     [centroid_gates $drain_a $gate_a $gate_a $pairs]
-foreach name $high_single {
-    wire_single $name p
-}
-foreach name [concat xmirror $high_single] {
-    tap $name vdd
-}
-
-# Capacitor plates: fourth metal from the top plate and third metal from
-# the bottom plate run down to their low tracks.
-lassign $capacitor top bottom
-set top_x [expr {$cap_x + $cap_w / 4.0}]
-set bottom_x [expr {$cap_x - $cap_w / 4.0}]
-rect metal4 [expr {$top_x - 0.3}] [expr {$track(low,$top) - 0.2}] [expr {$top_x + 0.3}] $cap_y
-set extent(low,$top) $top_x
-rect metal3 [expr {$bottom_x - 0.3}] $track(low,$bottom) [expr {$bottom_x + 0.3}] $cap_y
-via3 $bottom_x $track(low,$bottom)
-if {$extent(low,$bottom) < $bottom_x} {
-    set extent(low,$bottom) $bottom_x
-}
-
-# tracks, links between the two channels, port labels
-foreach row {low high} {
-    foreach net [set ${row}_nets] {
-        set y $track($row,$net)
-        rect metal4 [expr {$left - 0.5}] [expr {$y - 0.2}] [expr {$extent($row,$net) + 0.2}] [expr {$y + 0.2}]
+foreach name $high_row {
+    if {$name ne "xmirror"} {
+        wire_single $name
     }
+    tap $name [expr {[kind $name] eq "p" ? "vdd" : "vss"}]
 }
-set k 0
-foreach net $links {
-    set x [expr {-3.0 - $k * $track_pitch}]
-    set y1 $track(low,$net)
-    set y2 $track(high,$net)
-    via3 $x $y1
-    via3 $x $y2
-    rect metal3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-    incr k
+
+# Links between the halves go where both tracks already run, on an x clear
+# of every third-metal drop.
+proc clear {x} {
+    global drops
+    foreach other $drops {
+        if {abs($other - $x) < 0.7} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc link {net x} {
+    global track span drops
+    foreach row {low high} {
+        lassign $span($row,$net) low high
+        set span($row,$net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        via3 $x $track($row,$net)
+    }
+    rect metal3 [expr {$x - 0.15}] $track(low,$net) [expr {$x + 0.15}] $track(high,$net)
+    lappend drops $x
+}
+
+foreach net $low_nets {
+    if {$net eq "-" || ![info exists track(high,$net)]} {
+        continue
+    }
+    lassign $span(low,$net) low_a high_a
+    lassign $span(high,$net) low_b high_b
+    set middle [grid [expr {(max($low_a, $low_b) + min($high_a, $high_b)) / 2.0}]]
+    for {set step 0} {$step < 1000} {incr step} {
+        set x [expr {$middle + ($step % 2 ? 1 : -1) * ($step + 1) / 2 * 0.1}]
+        if {[clear $x]} {
+            break
+        }
+    }
+    link $net [grid $x]
+}
+
+# vss of the two rows joined left of everything
+set left -1.5
+foreach row {low high} {
+    lassign $span($row,vss) low high
+    set span($row,vss) [list $left $high]
+    via3 $left $track($row,vss)
+}
+rect metal3 [expr {$left - 0.15}] $track(low,vss) [expr {$left + 0.15}] $track(high,vss)
+
+# Cc right of both rows across the channel: the cz track runs onto the top
+# plate on fourth metal, the out track ends on third metal at the bottom plate.
+lassign [param xcc nets] top bottom
+set cap_w [param xcc w]
+set middle [expr {$channel_top / 2.0}]
+place xcc [param xcc type] [expr {$right + 3.0}] [expr {$middle - $cap_w / 2.0 - 1.0}] 0 w [param xcc w] l [param xcc l]
+lassign [center xcc] cap_x cap_y
+lassign $device(xcc) cap_left
+set x [expr {$cap_left - 1.0}]
+lassign $span(low,$bottom) low high
+set span(low,$bottom) [list $low $x]
+via3 $x $track(low,$bottom)
+rect metal3 [expr {$x - 0.16}] [expr {$track(low,$bottom) - 0.2}] $cap_x [expr {$track(low,$bottom) + 0.2}]
+lassign $span(low,$top) low high
+set span(low,$top) [list $low $cap_x]
+
+# tracks and port labels
+foreach key [array names span] {
+    lassign [split $key ,] row net
+    lassign $span($key) low high
+    set y $track($row,$net)
+    rect metal4 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
 }
 
 set k 0
 foreach port {vdd vss inp inn out tail sink} {
-    if {[info exists track(high,$port)]} {
-        set y $track(high,$port)
-    } else {
-        set y $track(low,$port)
-    }
-    box values [internal [expr {$left - 0.5}]] [internal [expr {$y - 0.2}]] [internal [expr {$left - 0.1}]] [internal [expr {$y + 0.2}]]
+    set row [expr {[info exists span(low,$port)] ? "low" : "high"}]
+    lassign $span($row,$port) low
+    set y $track($row,$port)
+    box values [internal [expr {$low - 0.2}]] [internal [expr {$y - 0.2}]] [internal [expr {$low + 0.2}]] [internal [expr {$y + 0.2}]]
     label $port c metal4
     port make [incr k]
 }

@@ -86,7 +86,7 @@ proc clock_times {edge} {
     return $times
 }
 
-# Response record whose output has the given gains from clock 90 to 210,
+# Response record whose output has the given gains from clock 50 to 120,
 # and other gains before and after, which a wrong window would read.
 proc response_record {directory edge passband_db stopband_db} {
     set times [clock_times $edge]
@@ -99,7 +99,7 @@ proc response_record {directory edge passband_db stopband_db} {
     set settled [tones $times 0.9 [list $low $passband -0.3 $high $stopband 2.0 $clock 1e-4 0.0]]
     set unsettled [tones $times 0.88 [list $low 0.1 -0.3 $high 0.02 2.0]]
     set output [lmap t $times inside $settled outside $unsettled {
-        expr {$t * $clock >= 90.0 && $t * $clock <= 210.0 ? $inside : $outside}
+        expr {$t * $clock >= 50.0 && $t * $clock <= 120.0 ? $inside : $outside}
     }]
     tonefit::write [file join $directory response.dat] {time v(in) v(out)} [list $times $input $output]
 }

@@ -267,8 +267,8 @@ proc tonefit::run_record {name} {
     return [read [file join $::env(SIGNOFF_DIR) $name]]
 }
 
-# 100 clocks of settling, then 100 clocks of fit; fc = 25 fe on both ranges
-proc tonefit::window {edge} {
+# Fit window from clock first to clock last; fc = 25 fe on both ranges
+proc tonefit::window {edge {first 100} {last 200}} {
     set clock [expr {25.0 * $edge}]
-    return [list [expr {100.0 / $clock}] [expr {200.0 / $clock}]]
+    return [list [expr {$first / $clock}] [expr {$last / $clock}]]
 }

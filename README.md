@@ -41,11 +41,11 @@ The op-amps and the bias are drawn in Magic and every bench below simulates thei
 | function_typical: attenuation at 2.7904 fe, typical corner | ≥ 33 dB | 37.41 dB | tt_27C_1v80 | 0 | CI | met |
 | passband: gain at 0.5 fe less the ideal response | ±0.5 dB | +0.045 dB (−0.008 to +0.045 dB) | ff_85C_1v98 | 0 | CI | met |
 | stopband: attenuation at 2.7904 fe | ≥ 33 dB | 36.91 dB (36.91 to 37.99 dB) | ff_85C_1v98 | 0 | CI | met |
-| supply_rejection: 20 mV ripple on vdd at 0.5 fe | ≥ 50 dB | 47.55 dB (49.7 dB at tt_27C_1v80 range 1; 51.2, 55.7, 57.2 and 65.4 dB at the other four) | ss_n40C_1v62 | 1 | CI (48.07 dB at trtol=0.5, sim) | pending |
+| supply_rejection: 20 mV ripple on vdd at 0.5 fe | ≥ 50 dB | 49.1 dB (51.6 dB at ss_n40C_1v62 range 1; 55.1 and 52.5 dB at tt_27C_1v80, 66.6 and 62.9 dB at ff_85C_1v98) | ss_n40C_1v62 | 0 | sim | pending |
 | power_high: power from vdd | ≤ 0.35 mW | 0.216 mW (0.319 mW at ff_85C_1v98, not a row) | tt_27C_1v80 | 1 | CI | met |
 | output_offset, output_offset_low: mean and 3 sigma of 30 mismatch samples | ±20 mV | not yet read; the first 17 samples on range 1 lie from −5.5 to +6.8 mV | tt_27C_1v80 | 1 | CI (unfinished) | open |
-| phase_margin: each op-amp under its integrating-phase load | ≥ 55° | 55.4° (op-amp 2; 61.1° at ss_n40C_1v62) | ff_85C_1v98 | 1 | opamp | met |
-| ugb_low, ugb_high: each op-amp | ≥ 0.5 / 4 MHz | 1.46 / 9.44 MHz (op-amp 3) | ss_n40C_1v62 | 0 / 1 | opamp | met |
+| phase_margin: each op-amp under its integrating-phase load | ≥ 55° | 62.1° (op-amp 3; 62.4° op-amp 2; 64.3° at tt_27C_1v80) | ff_85C_1v98 | 1 | opamp | met |
+| ugb_low, ugb_high: each op-amp | ≥ 0.5 / 4 MHz | 1.54 / 9.88 MHz (op-amp 2; 2.02 / 13.0 MHz at tt_27C_1v80) | ss_n40C_1v62 | 0 / 1 | opamp | met |
 | bias_startup: supply ramp, and restart with the core and cascode lines at zero | ≤ 20 us | 18.3 us (the restart) | ss_n40C_1v62 | 0 | sim | met |
 | swing_margin (the project's own): least distance of o1, o2 and out from a rail, 1 Vpp at 1.06 fe | ≥ 0.1 V | 0.187 V (bias extracted, op-amps schematic) | ss_n40C_1v62 | 1 | sim | met |
 | model_agreement, logic rows | | not measured | | | | pending: the model and the sequencer are not built yet |
@@ -56,10 +56,10 @@ The drawn cells pass DRC (KLayout and Magic) and LVS in `signoff run signoff/opa
 | Cell | Area | Picture |
 |---|---|---|
 | bias | 6139 um² | `doc/bias_layout.png` |
-| opamp | 9649 um² | `doc/opamp_layout.png` |
-| opamp3 | 15907 um² | `doc/opamp3_layout.png` |
+| opamp | 7397 um² | `doc/opamp_layout.png` |
+| opamp3 | 11324 um² | `doc/opamp3_layout.png` |
 
-The extracted wiring is well above the schematic's estimates (out 120 to 200 fF, o1 about 60 fF), which costs the op-amps about 8 degrees of phase margin against the schematic. At two crossing corners on range 1 the margin falls under 55 degrees (`runs/crossings.txt`), and the pending list carries that case.
+The op-amps place their n row under one routing channel with the p row above it, so that each net runs only between its own devices (o1 23 and 39 fF, out 79 and 143 fF including the leads of Cc). The extracted phase margin is 62.1 degrees or more at the three corners, and 56.4 degrees at the crossing corner ss_n40C_1v62 with low passives, range 1 (`runs/crossings.txt`).
 
 The discrete-time check of the drawn capacitor ratios (`tools/ladder.tcl` on the built `capacitors` netlist, printed by every CI run) gives −0.078 dB at 0.5 fe and 35.95 dB of attenuation at 2.7904 fe, both relative to DC, with o1 and o2 peaking at 1.109 times the output from DC to 2 fe.
 
@@ -83,8 +83,8 @@ Longer runs outside CI record their results under `runs/`: `make crossings` runs
 
 ## Run times
 
-- A whole-filter run now takes `trtol=1`, which costs about 2.4 times the default control a clock: 171 s of CPU for one supply run of the landed design against 72 s, and 310 s for one response run of the scaled design at tt_27C_1v80. Supply runs of the cascoded design took 850 to 1000 s each beside other simulations.
-- The whole CI on 8 cores had run for 24 minutes with the offset samples barely begun when this was written, so its time is not recorded yet. From the cost per run it is estimated at about an hour, twice the 30 minutes that the plan aims at, mainly because the 60 offset samples and the 15 supply runs now use the converged control.
+- A whole-filter run takes `trtol=1`, which costs about 2.4 times the default control a clock. A supply run (200 clocks) takes 630 to 1000 s of CPU, a response run (110 clocks) about 350 s and an offset sample (60 clocks, KLU solver) about 180 s.
+- The landed CI of the previous design took 5899 s on 8 cores. Looser step control and shorter supply runs changed the figures (design failure notes, step control and solver), so only the response deck was shortened, the folded supply row runs at the typical corner alone and the offset deck takes the KLU solver. CI is still expected to take about an hour, and the pending list carries the 30-minute aim.
 
 ## Layout of the repository
 
