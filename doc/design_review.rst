@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - Output offset is held only on the high range, where the mirror's share is smallest. With the mirror at half the high-range variance, each op-amp reaches 2.5 mV sigma on the low range and the output 22.7 mV.
      - Major
      - The project adds its own row ``output_offset_low``: the same mismatch bench on range 0, held to 20 mV at 3 sigma. Scratch runs of single op-amps gave 1.6 mV sigma on the low range against 1.15 mV on the high range.
-     - ``signoff run signoff/filter.toml`` in the CI run of 2026-12-24, 30 samples each: -11.85 mV on the low range against -8.78 mV on the high range (mean and 3 sigma), both within 20 mV.
+     - ``signoff run signoff/filter.toml`` in the clean-clone CI run of commit ca29325, 30 samples each, mean and 3 sigma: -9.66 to +11.01 mV on the low range and -8.37 to +9.53 mV on the high range.
    * - S2
      - Op-amp 3 is a larger copy, so drawing only the small op-amp leaves the heaviest-loaded amplifier without an extracted phase margin.
      - Major
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - The ladder's states were not scaled, so o2 swung rail to rail for a 1.2 Vpp tone near the edge.
      - Major
      - ``cells/capgen.tcl`` scales integrators 1 and 2 by 1.310 and 1.497 so that o1 and o2 peak 0.9 dB over the output from DC to 2 fe. ``tools/ladder.tcl`` prints the peak state gains and checks the response.
-     - Ladder check: o1 and o2 at 1.109 of the output, 35.95 dB at 2.7904 fe before and after. Swing bench (row ``swing_margin``) at ss_n40C_1v62: 0.194 V (range 0) and 0.187 V (range 1) from the rails.
+     - Ladder check: o1 and o2 at 1.109 of the output, 35.95 dB at 2.7904 fe before and after. Swing bench (row ``swing_margin``) in the CI run of commit ca29325: 0.169 V worst (ss_n40C_1v62, range 1) from the rails.
    * - R13
      - Leaf schematics are typed out as a grid of devices, two benches carried an absolute kit path, and the crossing runs covered the high range only.
      - Minor
@@ -96,12 +96,12 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - The cascode gate line has a zero-current state of its own.
      - Blocker
      - A start device lifts the line from the bias-driven sink line and goes idle once the mirror conducts (1.6e-21 A at tt). The start-up bench watches each op-amp's supply current, which a dead cascode line leaves short, and also starts with the cascode lines held at 0 V.
-     - Start-up bench at the three corners and both ranges, extracted: 18.3 us worst (ss_n40C_1v62, range 0). With the start device removed it read 1000 us (schematic, scratch run).
+     - Start-up bench at the three corners and both ranges, extracted, in the CI run of commit ca29325: 15.6 us worst (ss_n40C_1v62, range 0). With the start device removed it read 1000 us (schematic, scratch run).
    * - R15
      - An lvt mirror with the scaled states puts the low-range offset near 26.6 mV.
      - Blocker
      - The mirror stays pfet_01v8. The cascode headroom comes from an lvt diode of the cascodes' own flavour (M1 at 96 to 109 mV, 4.8 to 5.4 thermal voltages, at ss_n40C_1v62).
-     - ``output_offset`` and ``output_offset_low``, 30 samples each, in ``signoff run signoff/filter.toml``.
+     - ``output_offset`` and ``output_offset_low``, 30 samples each, in the CI run of commit ca29325: 9.53 and 11.01 mV worst at 3 sigma.
    * - R16
      - Scaling raises voltage-type supply errors by about 2.3 dB.
      - Major
@@ -121,4 +121,4 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - Ripple above fe/2 passes through Cc, and a ripple at fc - fe/2 folds into the band.
      - Major
      - Indirect compensation through the cascode node was tried and was unstable (-120 to -144 degrees on range 1), so the Miller design with its nulling device stays. The supply bench also runs at fc - fe/2 with the folded tone fitted, printed as the stretch row ``supply_rejection_folded``.
-     - Loop bench on the indirect variant at the three corners (scratch). ``supply_rejection_folded`` and ``supply_rejection_100k`` in ``signoff run signoff/filter.toml``.
+     - Loop bench on the indirect variant at the three corners (scratch). In the CI run of commit ca29325: ``supply_rejection_folded`` 28.99 dB (tt_27C_1v80, range 1) and ``supply_rejection_100k`` 34.36 to 37.51 dB.

@@ -39,6 +39,9 @@ Supply rejection on the cascoded design, attempt 2: wider mirror, longer MB
 Supply rejection on the cascoded design, attempt 3: longer MB and cascodes
    As attempt 2, with MB at L = 12 um and the cascodes at L = 1.25 um. At ss_n40C_1v62, range 1, M1 and MC1 now have 114 and 113 mV (5.7 and 5.6 Ut). The whole filter read 58.4 dB at ss_n40C_1v62, range 1, 59.3 dB at tt_27C_1v80, range 1, and 55.2 dB at ss_n40C_1v62, range 0, on schematic op-amps with the bias extracted. The schematic loop bench reads 61.0 degrees worst (op-amp 2, ff_85C_1v98, range 1), 63.5 degrees at tt_27C_1v80, UGB 14.2 to 16.4 MHz at tt and at least 62.9 dB of loop gain at fe/2 everywhere; start-up is 14.4 us worst and the systematic offset +0.06 to +0.25 mV. Adopted, and drawn with the denser op-amp layout (below). Drawn and extracted, with the Cc and MZ changes of the phase-margin entry below, the whole filter reads 49.1 dB at ss_n40C_1v62, range 0, 51.6 dB at ss_n40C_1v62, range 1, 55.1 and 52.5 dB at tt_27C_1v80, and 66.6 and 62.9 dB at ff_85C_1v98 (scratch ``signoff sim`` runs of the supply deck with trtol=1, op-amps and bias extracted). Before those two changes the drawn filter read 48.6, 53.5, 54.9, 54.5, 61.9 and 65.1 dB in the same order. Range 1 now holds the row at every corner, but ss_n40C_1v62 on range 0 fell from 51.2 to 49.1 dB. That is within the 2.5 dB of numerical spread found at ss_n40C_1v62, but it is recorded as read, and the row stays pending with that figure after three attempts on the cascoded design.
 
+Supply rejection at the crossing corner with low passives
+   ``make crossings`` on the final design reads 46.8 dB (range 0) and 45.6 dB (range 1) at ss_n40C_1v62 with low resistors and capacitors, against 49.1 and 51.6 dB at ss_n40C_1v62 with high ones. The other three crossing corners read 52.4 to 61.5 dB. The difference has not been traced. The crossing corners are not rows of the specification, so the figure stands on the pending list as the project's own.
+
 Cascode gate line stuck at zero
    The cascode gate is fed by a copy of the mirror, which conducts only when the cascodes do, so the line has a zero-current state of its own. A start device (MS3) now lifts it from the bias-driven sink line, controlled by a mirror copy (MS1) against a pull-down from the tail line (MS2), and goes idle once the mirror conducts. With MS3 removed, the start-up bench reads 1000 us on both starts at tt_27C_1v80, range 1, so a dead line reads as never started.
 
@@ -64,7 +67,7 @@ Phase margin lost to the drawn op-amps' wiring
    The first drawn op-amps carried more wiring than the schematic estimated: 120 fF (opamp) and 200 fF (opamp3) on out, 59 and 80 fF on o1, 54 and 59 fF on d1, 65 and 77 fF on tn, against estimates of 5 to 10 fF. The extracted loop bench (``signoff run signoff/opamp.toml``) read 55.4 degrees worst (op-amp 2, ff_85C_1v98, range 1) against 63.6 degrees on the schematic, and at the crossing corners 50.7 degrees (ss_n40C_1v62 with low passives, range 1) and 54.2 degrees (ff_85C_1v62, range 1). The cells were about twice the area they needed, with every shared net running the width of the cell to a link at its left edge. The layout now hangs the n row under one routing channel with the p row above it, runs each track only between its first and last drop, folds M7 into pieces of at most 14 fingers in both rows, draws neighbouring cascode fingers as one two-finger device and places Cc across the channel at the right. On the same circuit the wiring fell from 551 to 358 fF (opamp) and from 752 to 517 fF (opamp3), o1 to 23 and 39 fF, and the areas to 7005 and 10908 um². The worst extracted margin rose to 61.3 degrees (op-amp 2, ff_85C_1v98, range 1), with every other corner at 62 degrees or more. With every op-amp wire removed in a scaled copy of the extracted netlist, op-amp 2 reads 65.7 degrees there, and much of what is left on x1, x2 and tn is coupling inside the kit's input-pair devices. The wider mirror of the supply repair (attempt 3 above) then moved the mirror pole down, and op-amp 2 read 58.4 degrees at ff_85C_1v98 and 60.4 degrees at tt_27C_1v80 on range 1, op-amp 3 58.9 and 60.2 degrees. Op-amp 2's Cc went from 0.97 to 1.05 pF and op-amp 3's MZ from eight to six fingers, and the worst extracted margin is now 62.1 degrees (op-amp 3, ff_85C_1v98, range 1), with 13.0 MHz of UGB for op-amp 2 at tt_27C_1v80 on range 1 and 2.02 MHz on range 0. Three fingers on op-amp 2's MZ read 51.2 degrees at ff_85C_1v98 and were dropped.
 
 Scaled swing wider than the discrete-time figure
-   At ss_n40C_1v62 the swing bench reads o2 over 1.24 times the output's peak-to-peak, against 1.18 from the discrete-time ladder. The difference (about 0.6 dB) has not been traced. The rail margin is 0.187 V on range 1 and 0.194 V on range 0, so the swing row holds.
+   At ss_n40C_1v62 the swing bench reads o2 over 1.24 times the output's peak-to-peak, against 1.18 from the discrete-time ladder. The difference (about 0.6 dB) has not been traced. The rail margin was 0.187 V on range 1 and 0.194 V on range 0 with schematic op-amps, and 0.169 V worst with the final op-amps drawn (CI run of commit ca29325), so the swing row holds.
 
 Drawn bias
    The first layout had too little metal3 around the via3 pads (2416 Magic DRC errors), an integer division that put one gate via on its diffusion column, device centres on the half grid that left slivers, and a loop variable that shortened the nr track, which left MN2 open from the resistor in LVS. Each was mended in the layout script.

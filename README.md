@@ -32,34 +32,39 @@ Supply rejection sets most of the op-amp design. Each op-amp has NMOS cascodes o
 
 The op-amps and the bias are drawn in Magic and every bench below simulates their extracted netlists (C-only extraction by `signoff`); the switches, clock generator, prefilter and capacitor array are still schematics with estimated wire loads. Range 0 is the 2 kHz edge and range 1 the 16 kHz edge. Each figure names its run:
 
-- CI: `signoff run signoff/filter.toml` inside `.ci/run` in a clean clone of commit 6123d96 on 2026-12-24. That run had not finished when this table was written, so only the runs it had completed by then are quoted.
+- CI: `signoff run signoff/filter.toml` inside `.ci/run` in a clean clone of commit ca29325 on 2026-12-24, with an empty HOME.
 - opamp: `signoff run signoff/opamp.toml` on the same netlists.
-- sim: `signoff sim signoff/filter.toml BENCH --corner C --at range=R`, one bench at one corner.
 
 | Row | Limit | Worst figure | Corner | Range | Run | Status |
 |---|---|---|---|---|---|---|
-| function_typical: attenuation at 2.7904 fe, typical corner | ≥ 33 dB | 37.41 dB | tt_27C_1v80 | 0 | CI | met |
-| passband: gain at 0.5 fe less the ideal response | ±0.5 dB | +0.045 dB (−0.008 to +0.045 dB) | ff_85C_1v98 | 0 | CI | met |
-| stopband: attenuation at 2.7904 fe | ≥ 33 dB | 36.91 dB (36.91 to 37.99 dB) | ff_85C_1v98 | 0 | CI | met |
-| supply_rejection: 20 mV ripple on vdd at 0.5 fe | ≥ 50 dB | 49.1 dB (51.6 dB at ss_n40C_1v62 range 1; 55.1 and 52.5 dB at tt_27C_1v80, 66.6 and 62.9 dB at ff_85C_1v98) | ss_n40C_1v62 | 0 | sim | pending |
+| function_typical: attenuation at 2.7904 fe, typical corner | ≥ 33 dB | 37.52 dB | tt_27C_1v80 | 1 | CI | met |
+| passband: gain at 0.5 fe less the ideal response | ±0.5 dB | +0.049 dB (−0.008 to +0.049 dB) | ff_85C_1v98 | 0 | CI | met |
+| stopband: attenuation at 2.7904 fe | ≥ 33 dB | 37.11 dB (37.11 to 38.13 dB) | ff_85C_1v98 | 0 | CI | met |
+| supply_rejection: 20 mV ripple on vdd at 0.5 fe | ≥ 50 dB | 49.14 dB (51.63 dB at ss_n40C_1v62 range 1; 55.09 and 52.50 dB at tt_27C_1v80, 66.55 and 62.85 dB at ff_85C_1v98) | ss_n40C_1v62 | 0 | CI | pending |
 | power_high: power from vdd | ≤ 0.35 mW | 0.216 mW (0.319 mW at ff_85C_1v98, not a row) | tt_27C_1v80 | 1 | CI | met |
-| output_offset, output_offset_low: mean and 3 sigma of 30 mismatch samples | ±20 mV | not yet read; the first 17 samples on range 1 lie from −5.5 to +6.8 mV | tt_27C_1v80 | 1 | CI (unfinished) | open |
-| phase_margin: each op-amp under its integrating-phase load | ≥ 55° | 62.1° (op-amp 3; 62.4° op-amp 2; 64.3° at tt_27C_1v80) | ff_85C_1v98 | 1 | opamp | met |
-| ugb_low, ugb_high: each op-amp | ≥ 0.5 / 4 MHz | 1.54 / 9.88 MHz (op-amp 2; 2.02 / 13.0 MHz at tt_27C_1v80) | ss_n40C_1v62 | 0 / 1 | opamp | met |
-| bias_startup: supply ramp, and restart with the core and cascode lines at zero | ≤ 20 us | 18.3 us (the restart) | ss_n40C_1v62 | 0 | sim | met |
-| swing_margin (the project's own): least distance of o1, o2 and out from a rail, 1 Vpp at 1.06 fe | ≥ 0.1 V | 0.187 V (bias extracted, op-amps schematic) | ss_n40C_1v62 | 1 | sim | met |
+| output_offset: mean and 3 sigma of 30 mismatch samples | ±20 mV | −8.37 to +9.53 mV | tt_27C_1v80 | 1 | CI | met |
+| output_offset_low (the project's own): the same on the low range | ±20 mV | −9.66 to +11.01 mV | tt_27C_1v80 | 0 | CI | met |
+| phase_margin: each op-amp under its integrating-phase load | ≥ 55° | 62.1° (op-amp 3; 62.4° op-amp 2; 64.3° at tt_27C_1v80) | ff_85C_1v98 | 1 | CI, opamp | met |
+| ugb_low, ugb_high: each op-amp | ≥ 0.5 / 4 MHz | 1.54 / 9.88 MHz (op-amp 2; 2.02 / 13.0 MHz at tt_27C_1v80) | ss_n40C_1v62 | 0 / 1 | CI, opamp | met |
+| bias_startup: supply ramp, and restart with the core and cascode lines at zero | ≤ 20 us | 15.6 us | ss_n40C_1v62 | 0 | CI | met |
+| swing_margin (the project's own): least distance of o1, o2 and out from a rail, 1 Vpp at 1.06 fe | ≥ 0.1 V | 0.169 V (0.169 to 0.329 V) | ss_n40C_1v62 | 1 | CI | met |
 | model_agreement, logic rows | | not measured | | | | pending: the model and the sequencer are not built yet |
-| supply_rejection_100k, supply_rejection_folded (stretch) | ≥ 30 / 50 dB | not yet read | | | CI (unfinished) | printed, gates nothing |
+| supply_rejection_100k (stretch) | ≥ 30 dB | 34.36 dB (34.36 to 37.51 dB) | ss_n40C_1v62 | 1 | CI | met, gates nothing |
+| supply_rejection_folded (the project's own, stretch): ripple at fc − fe/2, read at fe/2 | ≥ 50 dB | 28.99 dB (29.69 dB on range 0) | tt_27C_1v80 | 1 | CI | missed, gates nothing |
+
+signoff labels these whole-filter rows "on the schematic" because the switches, clock generator, prefilter and capacitor array have no layout; the op-amps and bias in them are extracted.
 
 The drawn cells pass DRC (KLayout and Magic) and LVS in `signoff run signoff/opamp.toml`:
 
 | Cell | Area | Picture |
 |---|---|---|
 | bias | 6139 um² | `doc/bias_layout.png` |
-| opamp | 7397 um² | `doc/opamp_layout.png` |
+| opamp | 7441 um² | `doc/opamp_layout.png` |
 | opamp3 | 11324 um² | `doc/opamp3_layout.png` |
 
 The op-amps place their n row under one routing channel with the p row above it, so that each net runs only between its own devices (o1 23 and 39 fF, out 79 and 143 fF including the leads of Cc). The extracted phase margin is 62.1 degrees or more at the three corners, and 56.4 degrees at the crossing corner ss_n40C_1v62 with low passives, range 1 (`runs/crossings.txt`).
+
+At the four crossing corners on both ranges (`make crossings`, `runs/crossings.txt`, drawn cells extracted) the whole filter reads 37.0 to 38.3 dB of attenuation, gain errors of -0.030 to +0.057 dB and 52.4 to 61.5 dB of supply rejection, except 46.8 dB (range 0) and 45.6 dB (range 1) at ss_n40C_1v62 with low passives, which the pending list carries. Start-up takes 13.8 us at most there.
 
 The discrete-time check of the drawn capacitor ratios (`tools/ladder.tcl` on the built `capacitors` netlist, printed by every CI run) gives −0.078 dB at 0.5 fe and 35.95 dB of attenuation at 2.7904 fe, both relative to DC, with o1 and o2 peaking at 1.109 times the output from DC to 2 fe.
 
@@ -84,7 +89,7 @@ Longer runs outside CI record their results under `runs/`: `make crossings` runs
 ## Run times
 
 - A whole-filter run takes `trtol=1`, which costs about 2.4 times the default control a clock. A supply run (200 clocks) takes 630 to 1000 s of CPU, a response run (110 clocks) about 350 s and an offset sample (60 clocks, KLU solver) about 180 s.
-- The landed CI of the previous design took 5899 s on 8 cores. Looser step control and shorter supply runs changed the figures (design failure notes, step control and solver), so only the response deck was shortened, the folded supply row runs at the typical corner alone and the offset deck takes the KLU solver. CI is still expected to take about an hour, and the pending list carries the 30-minute aim.
+- `.ci/run` in a clean clone of commit ca29325 with an empty HOME took 3978 s (66 minutes) on 8 cores, against 5899 s for the landed CI of the previous design: the filter's specification rows 3202 s, its two faults 752 s, the rest (netlists, layouts, tests, the op-amp sign-off) under a minute. Looser step control and shorter supply runs changed the figures (design failure notes, step control and solver), so only the response deck was shortened, the folded supply row runs at the typical corner alone and the offset deck takes the KLU solver. The 30-minute aim is not met, and the pending list carries it.
 
 ## Layout of the repository
 
