@@ -470,11 +470,16 @@ foreach net $low_nets {
     lassign $span(low,$net) low_a high_a
     lassign $span(high,$net) low_b high_b
     set middle [grid [expr {(max($low_a, $low_b) + min($high_a, $high_b)) / 2.0}]]
+    set found 0
     for {set step 0} {$step < 1000} {incr step} {
         set x [expr {$middle + ($step % 2 ? 1 : -1) * ($step + 1) / 2 * 0.1}]
         if {[clear $x]} {
+            set found 1
             break
         }
+    }
+    if {!$found} {
+        error "no place for the $net link clear of the drops"
     }
     link $net [grid $x]
 }
