@@ -121,6 +121,11 @@ let time_us = max(start_r, start_z)
 echo ramp_start_us = $&start_r
 echo zero_state_start_us = $&start_z
 echo time_us = $&time_us
+
+* ramp copy for the datasheet's start-up curve
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat i(vtail1r) i(vtail2r) i(vtail3r) i(vsink1r) i(vsink2r) i(vsink3r) i(vop1r) i(vop2r) i(vop3r)
 .endc
 
 .end

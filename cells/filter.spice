@@ -1,9 +1,17 @@
 * filter: LDI leapfrog of three parasitic-insensitive integrators
 * States: o1 = -V1 and out = V3 integrate on p2, o2 = I2 integrates on p1.
-.subckt filter vdd vss agnd in out clk range_pin
+.subckt filter vdd vss agnd in out clk range_pin rst_n ready
 
-* range, clock and bias
-xrange vdd vss range_pin range range_b rangebuf
+* range sequencer and its drivers
+* The sequencer's own view (RTL in co-simulation or kit gates) comes from the bench.
+xsequencer clk rst_n range_pin range_logic range_b_logic ready_logic vdd vss sequencer
+xdrive_range range_logic vss vss vdd vdd range sky130_fd_sc_hd__buf_2
+xdrive_range_b range_b_logic vss vss vdd vdd range_b sky130_fd_sc_hd__buf_2
+xdrive_ready ready_logic vss vss vdd vdd ready sky130_fd_sc_hd__buf_2
+crange range vss 5f $ estimated route to bias and prefilter
+crange_b range_b vss 5f $ estimated route to bias and prefilter
+
+* clock and bias
 xclock vdd vss clk p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b clockgen
 xbias vdd vss range range_b tail1 tail2 tail3 sink1 sink2 sink3 bias
 

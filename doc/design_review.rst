@@ -50,8 +50,8 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
    * - R8
      - ready can be high for a clock or two after a range change, and a count sized from the ladder alone releases early after reset.
      - Minor
-     - Not built yet. The sequencer must drop ready as soon as the pin and the synchronised range differ, and count at least 64 clocks.
-     - Pending (sequencer).
+     - ``rtl/sequencer.sv`` drops ready combinationally as soon as the pin and the synchronised range differ, and raises it 64 clocks after a range change (66 after a reset release, which passes two flops first).
+     - Logic bench (``benches/logic/sequencer_tb.sv`` around the model in Icarus): a reset released while the high-range clock runs, range changes that move the clock both ways, pin glitches between edges and across one, and a second reset released mid-phase. It read 0 failures, with 74 low-range and 241 high-range output checks, the worst 0.10 mV from the settled copy against 2.9 mV for 0.1 dB. Range-change bench with the sequencer as kit gates at transistor level (tt_27C_1v80): ready 65.4 high-range clocks after the change, and a gain error of +0.018 dB over one tone period from then. The settle-count fault (63 clocks) gives 5 failures.
    * - R9
      - The passband budget summed to 0.21 dB against its 0.15 dB target, with the prefilter load alone at 0.086 dB.
      - Minor

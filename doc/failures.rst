@@ -114,6 +114,21 @@ Complement skew
 Non-overlap at fast and cold
    The non-overlap was 3.4 ns at ff, -40 C, 1.98 V with a 0.42/4 delay NMOS. It is now L = 6 um, giving 4.8 ns there.
 
+Model and sequencer
+-------------------
+
+Open-loop DC sweeps in the block runs
+   The model's op-amp figures first came from an open-loop DC sweep of each op-amp, which needed gmin stepping at every point and made the block run cost 805 to 1005 s of CPU. ``benches/blocks.sp`` now takes the open-loop gain at three output levels (0 and ±0.3 V from agnd) and fits the DC transfer to them, and the slew steps have 50 ns edges, because 5 ns edges stalled the transient at ff_85C_1v98. The block run then costs about 150 s.
+
+Model distortion far below the transistors'
+   At tt_27C_1v80 on range 0, 1 kHz at 0.5 Vpp reads -134.8 dB of THD on the model and -73.5 dB on the transistors (``make thd``, ``runs/thd.txt``). The model's only nonlinearity is the op-amps' DC transfer, so the transistors' distortion comes from elsewhere (the switches, the prefilter's poly resistor or the sampling edges). It has not been traced, and the model's THD is only a bound on the op-amps' share. Both meet the -60 dB stretch row.
+
+Model stopband below the transistors'
+   The model reads 0.7 to 1.3 dB less attenuation at 2.7904 fe than the transistors at every corner, while its passband gain agrees within 0.015 dB. The model has no op-amp input capacitance and takes the prefilter capacitance from the measured pole. This has not been traced, because no row is set on the model's stopband.
+
+Flops racing at transistor level
+   The first range-change run read ready 90.9 clocks after the change instead of about 65. With ``trtol=1`` at the default ``reltol``, one time step could span a clock edge and a flop's output, so a direct flop-to-flop path of the kit's cells raced through. ``benches/range_change.sp`` takes ``reltol=1e-4``, which gave the same count at four step settings. That is why the bench costs about 34 minutes of CPU.
+
 Benches
 -------
 

@@ -7,8 +7,8 @@ A first-order RC prefilter with its pole at eight times the edge removes what wo
 Supply rejection sets most of the op-amp design. Each op-amp has NMOS cascodes on both input drains, so that the mirror node, which follows vdd, no longer reaches the summing node through the input device's gate-drain capacitance. The cascode gate line is set by a long diode on the tail node and has its own start device, which goes idle once the mirror conducts. Integrators 1 and 2 are scaled so that their outputs peak 0.9 dB above the filter output for any input from DC to 2 fe, which keeps every op-amp inside its swing without raising voltage-type supply errors more than needed.
 
 ```
-             range_pin ──► inverters ──┬──────────────────┬──────────────┐
-                                       ▼                  ▼              ▼
+ range_pin, rst_n ──► sequencer (on clk) ──► kit buffers ──► range, range_b ──┬──────────┬──────────┐
+                                         └──► ready                           ▼          ▼          ▼
  in ──► prefilter ──► integrator 1 ◄──► integrator 2 ◄──► integrator 3 ──► out ──► ADC (2 pF)
         RC, 8 fe      (o1 = -V1)  C2 coupling V1 ↔ V3   (o3 = V3)
  clk ──► clockgen ── p1 p2 p1d p2d and complements ──► 20 transmission gates
@@ -27,6 +27,10 @@ Supply rejection sets most of the op-amp design. Each op-amp has NMOS cascodes o
 | out | output | agnd ± 0.5 V | filtered output, held between updates; drives the 2 pF ADC input |
 | clk | input | 0 to vdd | 50 kHz (range 0) or 400 kHz (range 1), 50% duty |
 | range_pin | input | 0 or vdd | 0: 2 kHz edge; 1: 16 kHz edge |
+| rst_n | input | 0 or vdd | sequencer reset, active low |
+| ready | output | 0 or vdd | high once the filter has settled on the selected range |
+
+The range sequencer (`rtl/sequencer.sv`) passes range_pin through two flops on clk, so the bias and the prefilter change range on a clock edge. ready falls as soon as range_pin and the synchronised range differ, and rises 64 clocks after a range change (66 after a reset release). The 64 clocks cover five time constants of the slowest ladder mode (10.4 clocks each) plus the bias start-up. The system changes clk and range_pin together.
 
 ## Results
 
@@ -78,13 +82,33 @@ Build the netlists and layouts and run the response bench at the typical corner,
 
     make cells layout && signoff sim signoff/filter.toml response --corner tt_27C_1v80
 
-Until the model is built, the model agreement and THD rows of the response bench print nothing, so the command ends with status 1 after its table.
+The response bench is a command (`tools/response_bench.tcl`). At the corner and range of the run it simulates the op-amps and the prefilter alone (`benches/blocks.sp`), writes the model's parameter file from those figures and from the capacitor netlist, runs the model, and runs the whole filter (`benches/response.sp`) beside it. Its run folder keeps `model_params.txt` for later use.
 
 Run the tests, then the whole sign-off of every configuration in `signoff/` (this is what CI runs, through `.ci/run`):
 
     make check
 
 Longer runs outside CI record their results under `runs/`: `make crossings` runs each block's shortest bench and the whole-filter response and supply benches at the crossing corners on both ranges, and `make integrator` splits one integrator's supply rejection into its op-amp and bias paths.
+
+## Simulating the filter in a system testbench
+
+The real-number model `model/filter.sv` (module `filter_model`) stands in for the filter in a SystemVerilog system testbench. It runs in Icarus (`iverilog -g2012`) and takes a real input in volts, the filter clock and the range line, and gives the held output in volts:
+
+| Port | Type | Description |
+|---|---|---|
+| clk | logic | filter clock, 50 kHz on range 0 or 400 kHz on range 1; high is phase 1 |
+| range | logic | range line, sampled at every clock edge; connect the sequencer's range output |
+| in | real | input in volts, around vdd/2 |
+| out | real | held output in volts, updated once a clock at the rising edge of clk |
+
+Its capacitors and op-amp figures come from a file of "name value" lines named by the plusarg `+model_params=FILE`. Take the `model_params.txt` of a response run at the corner wanted (`signoff sim signoff/filter.toml response --corner ss_n40C_1v62 --at range=1 --out DIR` leaves it in the run folder under `DIR/spec/response/`), which holds the capacitors of the built array and the op-amps' gain, bandwidth, slew, swing and DC transfer on both ranges. A file with only the twelve capacitors, as `tclsh tools/model_params.tcl build/cells/capacitors.spice FILE` writes it, gives ideal op-amps and the ideal prefilter pole at 8 fe.
+
+For example, the sequencer's testbench runs the model under `rtl/sequencer.sv` with both clocks from one 400 kHz source. `tclsh benches/logic.tcl` writes its parameter file to `build/logic/model_params.txt` and runs it, and by hand it is:
+
+    iverilog -g2012 -o build/tb.vvp rtl/sequencer.sv model/filter.sv benches/logic/sequencer_tb.sv
+    vvp -n build/tb.vvp +model_params=build/logic/model_params.txt
+
+The model follows a range change that also moves the clock, because it measures each half period from the clock edges. It has no supply and no noise, so supply rejection, offset and start-up must be taken from the transistor runs above. Its passband gain agrees with the transistors within the model agreement row, its stopband attenuation reads up to 1.3 dB low, and its distortion is only the op-amps' share (failure notes, model and sequencer).
 
 ## Run times
 
@@ -97,11 +121,14 @@ Longer runs outside CI record their results under `runs/`: `make crossings` runs
 |---|---|
 | layout | Magic Tcl scripts of the drawn cells: `bias.tcl`, and `opamp.tcl` for both op-amps, which reads their sizes from the SPICE descriptions |
 | cells | leaf cells as SPICE descriptions (`*.cir`), the xschem schematics typed out from them by `schgen.tcl`, the capacitor array's generator `capgen.tcl`, and the top level `filter.spice` |
-| benches | ngspice decks: whole-filter benches, the op-amp loop and start-up benches, and short characterisation benches |
-| tools | Tcl measurements (the tone fit, the ideal response, the discrete-time check of the ladder) and `layout_png.py`, which draws the PNG of a layout |
+| benches | ngspice decks (whole-filter benches, the op-amp loop, start-up and block benches, short characterisation benches, the range-change bench with the sequencer's gates) and the sequencer's Icarus testbenches under `logic/` with their command `logic.tcl` |
+| tools | Tcl measurements (the tone fit, THD, the ideal response, the discrete-time check of the ladder), the response bench's command, the model's parameter writer, the gate-netlist writer and `layout_png.py`, which draws the PNG of a layout |
+| model | the real-number SystemVerilog model of the filter and its tone testbench |
+| rtl | the range sequencer |
+| flow | the OpenROAD flow of the sequencer on sky130hd, with its configuration and constraints |
 | tests | tcltest tests of the tools, with their inputs in `tests/cases`, and the planted faults as patches in `tests/faults` |
 | signoff | the locked limits, the configurations (`filter.toml` of kind models for the whole filter, `opamp.toml` of kind analog for the drawn cells) and the pending list |
-| runs | the crossing-run and integrator configurations (`make crossings`, `make integrator`) and their recorded results |
-| doc | the design review table and the failure notes |
+| runs | the configurations and recorded results of runs outside CI (`make crossings`, `make integrator`, `make thd`, and the datasheet's `make supply-sweep`, `make offset-samples`, `make response-typical`, `make model-sweep`) |
+| doc | the datasheet with its curves, the design review table and the failure notes; `doc/plots` holds the gnuplot scripts of the curves |
 
 The schematics in `cells/*.sch` are generated: edit the `.cir` description and run `make update-schematics`. CI checks that the committed schematics and capacitor array equal what the generators give.
