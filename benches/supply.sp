@@ -17,7 +17,9 @@ rsig source in 100
 
 .save v(vdd) v(out)
 * The default truncation-error control reads a false supply tone, because the
-* ripple moves the clock edges by a fraction of a nanosecond; trtol=1 agrees with 0.5.
+* ripple moves the clock edges by a fraction of a nanosecond. With the co-simulated
+* sequencer trtol=1 still reads the rejection about 7 dB low at ss_n40C_1v62, against
+* 0.5 and 0.25, which agree; trtol=1 is kept for CI time, so the figure is a low bound.
 .option trtol=1
 
 .control

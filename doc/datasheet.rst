@@ -106,21 +106,25 @@ Each figure names its run and its level:
    * - Run
      - What was run
    * - CI
-     - ``signoff run signoff/filter.toml`` inside ``.ci/run`` in a clean clone of commit ca29325 on 2026-12-24
+     - ``signoff run signoff/filter.toml`` inside ``.ci/run`` in a clean clone of commit ef48d2b on 2026-12-25, with the sequencer's RTL co-simulated
    * - opamp
-     - ``signoff run signoff/opamp.toml`` on the same netlists
+     - ``signoff run signoff/opamp.toml`` in the same CI run
    * - ladder
      - ``tools/ladder.tcl`` on the built ``capacitors`` netlist, the discrete-time response of the built capacitor ratios with ideal op-amps and switches
    * - typical
      - ``make response-typical`` (``runs/response_typical.txt``), the response bench at tt_27C_1v80
    * - offset
-     - ``make offset-samples`` (``runs/offset_samples.txt``)
+     - ``make offset-samples`` (``runs/offset_samples.txt``), before the sequencer
+   * - thd
+     - ``make thd`` (``runs/thd.txt``), 1 kHz at 0.5 Vpp on range 0 at tt_27C_1v80, transistors and model
+   * - flow
+     - the ``flow`` bench of the CI run, the kit's OpenROAD flow on the sequencer
    * - supply
      - ``make supply-sweep`` (``runs/supply_sweep.txt``)
    * - startup
      - ``make doc/startup.png``, the start-up bench at tt_27C_1v80
 
-The typical and supply runs simulate the filter with its range sequencer, whose RTL runs in Icarus and drives kit buffers at transistor level. The CI and offset runs predate the sequencer and drive the range lines from two inverters.
+The CI, typical and supply runs simulate the filter with its range sequencer, whose RTL runs in Icarus and drives kit buffers at transistor level. The offset run predates the sequencer and drives the range lines from two inverters.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +135,7 @@ The typical and supply runs simulate the filter with its range sequencer, whose 
      - Runs
    * - filter
      - Whole filter in ngspice. The op-amps and the bias are extracted from their layouts (C only), and the switches, clock generator, prefilter and capacitor array are schematics with estimated wire loads.
-     - CI, typical, offset, supply
+     - CI, typical, offset, supply, thd
    * - extracted
      - Extracted op-amps and bias alone, under their integrating-phase loads
      - CI, opamp, startup
@@ -139,8 +143,8 @@ The typical and supply runs simulate the filter with its range sequencer, whose 
      - Capacitor ratios of the built array, no transistors
      - ladder
    * - model
-     - Real-number SystemVerilog model in Icarus
-     -
+     - Real-number SystemVerilog model in Icarus, on block runs of the same corner
+     - CI, thd
 
 Response
 ~~~~~~~~
@@ -167,20 +171,20 @@ Response
      - design, fc/25
    * - Gain at 0.5 fe, less the ideal (-0.194 dB)
      - 0.25 V peak, both ranges
-     - -0.008
+     - -0.007
      - +0.019
-     - +0.049
+     - +0.053
      - dB
      - ±0.5
-     - CI (min, max), typical (typ), filter
+     - CI, filter
    * - Attenuation at 2.7904 fe
      - 0.25 V peak, both ranges
-     - 37.11
-     - 37.57
+     - 37.15
+     - 37.56
      - 38.13
      - dB
      - ≥ 33
-     - CI (min, max), typical (typ), filter
+     - CI, filter
    * - Gain at 0.5 fe, built ratios
      - both ranges
      -
@@ -199,22 +203,30 @@ Response
      - ladder, ratios
    * - Gain at 0.5 fe, model less transistors
      - both ranges
-     - not yet measured
-     -
-     -
+     - -0.014
+     - +0.004
+     - +0.014
      - dB
      - ±0.3
-     - model
+     - CI, model
    * - THD
      - 1 kHz, 0.5 Vpp, range 0
-     - not yet measured
-     -
-     -
+     - -140.9
+     - -134.8
+     - -130.4
      - dB
      - ≤ -60
-     - model
+     - CI, model
+   * - THD
+     - 1 kHz, 0.5 Vpp, range 0, tt_27C_1v80
+     -
+     - -73.5
+     -
+     - dB
+     -
+     - thd, filter
 
-The typical run reads +0.019 dB of gain error on both ranges, and 37.57 dB (range 0) and 37.64 dB (range 1) of attenuation, where the CI run read 37.52 dB on range 1. Both ladder figures are gains from the input, and the built ratios give +0.084 dB at DC.
+The CI run reads +0.019 dB of gain error at tt_27C_1v80 on both ranges, and 37.56 dB (range 0) and 37.64 dB (range 1) of attenuation. Both ladder figures are gains from the input, and the built ratios give +0.084 dB at DC. The model's THD is far below the transistors', because its only nonlinearity is the op-amps' DC transfer. The transistors' distortion has not been traced, and the model's figure only bounds the op-amps' share.
 
 Signal range and supply
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -241,41 +253,41 @@ Signal range and supply
      - design
    * - Distance of o1, o2 and out from a rail
      - 1 Vpp at 1.06 fe, both ranges
-     - 0.169
-     - \-
-     - 0.329
+     - 0.167
+     - 0.235
+     - 0.328
      - V
      - ≥ 0.1
      - CI, filter
    * - Power from vdd, range 1
      - fc = 400 kHz
-     - \-
+     - 0.138
      - 0.216
      - 0.319
      - mW
      - ≤ 0.35 at tt
-     - CI and typical, filter
+     - CI, filter
    * - Power from vdd, range 0
      - fc = 50 kHz
-     - \-
+     - 0.020
      - 0.031
-     - \-
+     - 0.047
      - mW
      -
-     - typical, filter
+     - CI, filter
    * - Output offset, mean ± 3 sigma
      - 30 mismatch samples, range 1, tt_27C_1v80
-     - -8.37
-     - +0.58
-     - +9.53
+     - -10.6
+     - -0.44
+     - +9.7
      - mV
      - ±20
-     - CI and offset, filter
+     - CI, filter
    * - Output offset, mean ± 3 sigma
      - 30 mismatch samples, range 0, tt_27C_1v80
-     - -9.66
-     -
-     - +11.01
+     - -11.9
+     - +0.04
+     - +11.9
      - mV
      - ±20
      - CI, filter
@@ -288,7 +300,7 @@ Signal range and supply
      - ≤ 20
      - startup (typ), CI (max), extracted
 
-Typ start-up is the later of the two starts on range 0 (10.1 us on range 1), and typ offset is the mean of the 30 samples, whose sigma is 2.98 mV. The offset run reads the same bounds as the CI run. The typical run reads 0.216 mW on range 1, as the CI run did, and 0.031 mW on range 0, a seventh of it. Power at ss_n40C_1v62 is not recorded by either run. The ff_85C_1v98 figure is not a row of the specification, which gives power at tt_27C_1v80 alone.
+Typ start-up is the later of the two starts on range 0 (10.1 us on range 1), and typ offset is the mean of the 30 samples, whose sigma is 3.39 mV on range 1 and 3.96 mV on range 0. The offset run, before the sequencer, read -8.37 to +9.53 mV on range 1 with the same seeds. Power on range 0 is about a seventh of that on range 1. The ss_n40C_1v62 and ff_85C_1v98 power figures are not rows of the specification, which gives power at tt_27C_1v80 alone.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -309,38 +321,38 @@ Rejection is the ratio of a 20 mV peak sine on vdd to the tone that it leaves at
      - Run, level
    * - Rejection at 0.5 fe
      - range 0, ripple at 1 kHz
-     - 49.14
-     - 55.09
-     - 66.55
+     - 52.01
+     - 56.60
+     - 65.11
      - dB
      - ≥ 50
      - CI, filter
    * - Rejection at 0.5 fe
      - range 1, ripple at 8 kHz
-     - 51.63
-     - 52.50
-     - 62.85
+     - 57.90
+     - 62.38
+     - 62.66
      - dB
      - ≥ 50
      - CI, filter
    * - Rejection at 100 kHz
      - range 1
-     - 34.36
-     - \-
-     - 37.51
+     - 34.07
+     - 36.22
+     - 37.47
      - dB
      - ≥ 30
      - CI, filter
    * - Rejection of a ripple at fc - fe/2, read at fe/2
      - range 0 / range 1, tt_27C_1v80 only
      -
-     - 29.69 / 28.99
+     - 29.79 / 28.65
      -
      - dB
      - ≥ 50
      - CI, filter
 
-The least rejection is at ss_n40C_1v62 in every row. At ss_n40C_1v62 on range 0 the filter misses the specification's 50 dB by 0.86 dB, and that row stays open. A ripple just below the clock is sampled onto the passband, and there the rejection is only about 29 dB on both ranges. This is a limit of our own with no specification row behind it, and it is also open.
+The least rejection is at ss_n40C_1v62 in the rows at 0.5 fe and 100 kHz. These figures come from the supply bench at trtol=1, which with the co-simulated sequencer reads the rejection low: at ss_n40C_1v62 on range 0, trtol=0.5 and 0.25 read 59.8 and 59.1 dB against 52.0 dB (scratch runs), so the table gives low bounds. A ripple just below the clock is sampled onto the passband, and there the rejection is only about 29 dB on both ranges. This is a limit of our own with no specification row behind it, and it stays open.
 
 Op-amps
 ~~~~~~~
@@ -395,11 +407,22 @@ Range sequencer
      - Figure
      - Run, level
    * - Self-checking bench failures, reset test unknown outputs
-     - not yet measured
-     - logic, Icarus
-   * - Worst slack at the slow and fast corners, routing violations
-     - not yet measured
-     - flow, OpenROAD
+     - 0 and 0
+     - CI, RTL and model in Icarus
+   * - Worst slack at ss_n40C_1v60 and ff_n40C_1v95, 5% derate
+     - +0.748 and +0.101 ns
+     - CI (flow), routed
+   * - Routing and DRC violations
+     - 0
+     - CI (flow), routed
+   * - Clocks from a range change to ready, 50 to 400 kHz
+     - RANGE_READY
+     - CI, filter with the sequencer as kit gates
+   * - Gain at 0.5 fe less the ideal, once ready is high
+     - RANGE_GAIN dB
+     - CI, filter with the sequencer as kit gates
+
+The sequencer holds 38 standard cells after the flow. The logic testbench drives it around the model through resets, range changes that move the clock both ways and pin glitches shorter than a clock, and checks that the output stays within 0.1 dB of the settled response whenever ready is high.
 
 Typical curves
 --------------
@@ -409,7 +432,7 @@ Frequency response
 
 .. image:: response.png
 
-The ideal response is the elliptic prototype times the prefilter pole at 8 fe. The solid lines are the discrete-time response of the built capacitor ratios (ladder), with the prefilter pole and the hold of the output added, drawn up to half the clock (ladder, ratios). Drawn by ``make doc/response.png`` from ``tools/elliptic.tcl`` and ``tools/ladder.tcl``. The model's tone sweep (``make model-sweep``), which adds its points to both plots, is not yet measured.
+The ideal response is the elliptic prototype times the prefilter pole at 8 fe. The solid lines are the discrete-time response of the built capacitor ratios (ladder), with the prefilter pole and the hold of the output added, drawn up to half the clock (ladder, ratios). Drawn by ``make doc/response.png`` from ``tools/elliptic.tcl`` and ``tools/ladder.tcl``. The points are the model's tone sweep at 0.25 V peak on the block figures of tt_27C_1v80 (``make model-sweep``, ``runs/model_response.txt``, model).
 
 .. image:: passband.png
 
@@ -422,7 +445,7 @@ Supply rejection
 
 Rejection of a 20 mV peak ripple on vdd at tt_27C_1v80, one filter run per point (supply, filter). The dots are the specification's limits at 0.5 fe and at 100 kHz. The output is read at the ripple frequency over clocks 100 to 200, so the lowest point of each range (500 Hz and 4 kHz) is the lowest frequency with a whole period in that window.
 
-On range 0 the rejection has a dip at 0.5 fe (56.6 dB, against 65.5 dB at 500 Hz and 63.8 dB at 5 kHz), and on both ranges it falls above 2 fe, as the ripple that the second stages pass through Cc grows with f/UGB. Five points per range do not show where in the passband the rejection is least. At 0.5 fe the sweep reads 56.6 dB (range 0) and 62.4 dB (range 1), against 55.09 and 52.50 dB in the CI run, which drove the range lines from two inverters instead of the sequencer's buffers. The 10 dB difference on range 1 has not been traced. Near the clock a ripple is also sampled into the band. A ripple at 48 kHz on range 0 appears at 2 kHz, 25.4 dB below the ripple, and one at 384 kHz on range 1 at 16 kHz, 22.5 dB below (open markers, from the same records).
+On range 0 the rejection has a dip at 0.5 fe (56.6 dB, against 65.5 dB at 500 Hz and 63.8 dB at 5 kHz), and on both ranges it falls above 2 fe, as the ripple that the second stages pass through Cc grows with f/UGB. Five points per range do not show where in the passband the rejection is least. Like the CI figures, these points come from the supply bench at trtol=1 and are low bounds. Near the clock a ripple is also sampled into the band. A ripple at 48 kHz on range 0 appears at 2 kHz, 25.4 dB below the ripple, and one at 384 kHz on range 1 at 16 kHz, 22.5 dB below (open markers, from the same records).
 
 .. list-table::
    :header-rows: 1
@@ -485,12 +508,14 @@ Output offset
 
 .. image:: offset.png
 
-Output offset of 30 mismatch samples at tt_27C_1v80 on range 1 (offset, filter). The dashed lines are the mean ± 3 sigma that signoff reports for the run, -8.37 and +9.53 mV, against the specification's ±20 mV.
+Output offset of 30 mismatch samples at tt_27C_1v80 on range 1 (offset, filter). The dashed lines are the mean ± 3 sigma that signoff reports for the run, -8.37 and +9.53 mV, against the specification's ±20 mV. This run predates the sequencer. The CI run, with the sequencer, reads -10.6 to +9.7 mV with the same seeds.
 
 Distortion
 ~~~~~~~~~~
 
-THD against input amplitude, a 1 kHz tone on range 0 through the model on the block figures of the typical corner: not yet measured (``make model-sweep``, then ``make doc/thd.png``).
+.. image:: thd.png
+
+THD (harmonics 2 to 5) against input amplitude, a 1 kHz tone on range 0 through the model on the block figures of tt_27C_1v80 (``make model-sweep``, ``runs/model_thd.txt``, model), with the transistors' figure at 0.5 Vpp from ``make thd`` (filter). The model's distortion grows about 6 dB for each doubling of amplitude, as a second-order term would, and stays below -124 dB up to 1.2 Vpp. The transistors read -73.5 dB at 0.5 Vpp. That distortion does not come from the op-amps' DC transfer, and it has not been traced.
 
 Op-amp and bias
 ---------------

@@ -79,7 +79,7 @@ Op-amps and bias
 ----------------
 
 Nulling device out of headroom
-   Two stacked PMOS replicas for the nulling device's gate drove the sink node to -0.39 V at tt, because |Vtp| is near 1 V. The nulling device is now an nfet_01v8_lvt in triode, its gate set by an NMOS replica stacked on a PMOS replica of the second-stage device.
+   Two stacked PMOS replicas for the nulling device's gate drove the sink node to -0.39 V at tt, because the PMOS threshold magnitude is near 1 V. The nulling device is now an nfet_01v8_lvt in triode, its gate set by an NMOS replica stacked on a PMOS replica of the second-stage device.
 
 Replica mismatch
    A single narrow finger for the replica of M6 put the sink node 60 mV off the first-stage output, and Rz gm2 spread from 0.4 to 1.1 over corners. The replica now has the finger width and current per finger of M6.
@@ -128,6 +128,9 @@ Model stopband below the transistors'
 
 Flops racing at transistor level
    The first range-change run read ready 90.9 clocks after the change instead of about 65. With ``trtol=1`` at the default ``reltol``, one time step could span a clock edge and a flop's output, so a direct flop-to-flop path of the kit's cells raced through. ``benches/range_change.sp`` takes ``reltol=1e-4``, which gave the same count at four step settings. That is why the bench costs about 34 minutes of CPU.
+
+Supply figure moved by the co-simulated sequencer
+   With the sequencer in the whole-filter decks the supply bench read 52.0 dB at ss_n40C_1v62 on range 0 and 57.9 dB on range 1 (trtol=1), where the same circuit with the range lines from two inverters had read 49.1 and 51.6 dB, and 62.4 dB against 52.5 dB at tt_27C_1v80 on range 1. The kit buffers and the inverters drive the range lines to the same rails, so the change is numerical. A scratch deck with the range lines from kit gates and no co-simulation read 54.7 dB at ss_n40C_1v62 on range 0, and the co-simulated deck at trtol=0.5 read 59.8 dB there (66.6 dB at tt_27C_1v80 on range 1). At trtol=0.25 the co-simulated deck read 59.1 dB there, within 0.7 dB of trtol=0.5, so the figure converges near 59 dB at ss_n40C_1v62 on range 0 and trtol=1 reads it about 7 dB low. The supply deck in CI still runs at trtol=1, because trtol=0.5 costs more CPU time and CI is already over its aim, so its figures are low bounds rather than converged values, and our own pending row says so. All runs were ``signoff sim`` on scratch copies, with the drawn op-amps and bias extracted.
 
 Benches
 -------

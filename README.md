@@ -36,27 +36,38 @@ The range sequencer (`rtl/sequencer.sv`) passes range_pin through two flops on c
 
 The op-amps and the bias are drawn in Magic and every bench below simulates their extracted netlists (C-only extraction by `signoff`); the switches, clock generator, prefilter and capacitor array are still schematics with estimated wire loads. Range 0 is the 2 kHz edge and range 1 the 16 kHz edge. Each figure names its run:
 
-- CI: `signoff run signoff/filter.toml` inside `.ci/run` in a clean clone of commit ca29325 on 2026-12-24, with an empty HOME.
-- opamp: `signoff run signoff/opamp.toml` on the same netlists.
+- CI: `signoff run signoff/filter.toml` inside `.ci/run` in a clean clone of commit ef48d2b on 2026-12-25, with an empty HOME. The whole-filter benches run the sequencer's RTL in Icarus through ngspice's `d_cosim`, driving kit buffer cells at transistor level.
+- opamp: `signoff run signoff/opamp.toml` in the same CI run.
 
-| Row | Limit | Worst figure | Corner | Range | Run | Status |
+| Row | Limit | Worst figure | Corner | Range | Level | Status |
 |---|---|---|---|---|---|---|
-| function_typical: attenuation at 2.7904 fe, typical corner | ≥ 33 dB | 37.52 dB | tt_27C_1v80 | 1 | CI | met |
-| passband: gain at 0.5 fe less the ideal response | ±0.5 dB | +0.049 dB (−0.008 to +0.049 dB) | ff_85C_1v98 | 0 | CI | met |
-| stopband: attenuation at 2.7904 fe | ≥ 33 dB | 37.11 dB (37.11 to 38.13 dB) | ff_85C_1v98 | 0 | CI | met |
-| supply_rejection: 20 mV ripple on vdd at 0.5 fe | ≥ 50 dB | 49.14 dB (51.63 dB at ss_n40C_1v62 range 1; 55.09 and 52.50 dB at tt_27C_1v80, 66.55 and 62.85 dB at ff_85C_1v98) | ss_n40C_1v62 | 0 | CI | pending |
-| power_high: power from vdd | ≤ 0.35 mW | 0.216 mW (0.319 mW at ff_85C_1v98, not a row) | tt_27C_1v80 | 1 | CI | met |
-| output_offset: mean and 3 sigma of 30 mismatch samples | ±20 mV | −8.37 to +9.53 mV | tt_27C_1v80 | 1 | CI | met |
-| output_offset_low (the project's own): the same on the low range | ±20 mV | −9.66 to +11.01 mV | tt_27C_1v80 | 0 | CI | met |
-| phase_margin: each op-amp under its integrating-phase load | ≥ 55° | 62.1° (op-amp 3; 62.4° op-amp 2; 64.3° at tt_27C_1v80) | ff_85C_1v98 | 1 | CI, opamp | met |
-| ugb_low, ugb_high: each op-amp | ≥ 0.5 / 4 MHz | 1.54 / 9.88 MHz (op-amp 2; 2.02 / 13.0 MHz at tt_27C_1v80) | ss_n40C_1v62 | 0 / 1 | CI, opamp | met |
-| bias_startup: supply ramp, and restart with the core and cascode lines at zero | ≤ 20 us | 15.6 us | ss_n40C_1v62 | 0 | CI | met |
-| swing_margin (the project's own): least distance of o1, o2 and out from a rail, 1 Vpp at 1.06 fe | ≥ 0.1 V | 0.169 V (0.169 to 0.329 V) | ss_n40C_1v62 | 1 | CI | met |
-| model_agreement, logic rows | | not measured | | | | pending: the model and the sequencer are not built yet |
-| supply_rejection_100k (stretch) | ≥ 30 dB | 34.36 dB (34.36 to 37.51 dB) | ss_n40C_1v62 | 1 | CI | met, gates nothing |
-| supply_rejection_folded (the project's own, stretch): ripple at fc − fe/2, read at fe/2 | ≥ 50 dB | 28.99 dB (29.69 dB on range 0) | tt_27C_1v80 | 1 | CI | missed, gates nothing |
+| function_typical: attenuation at 2.7904 fe, typical corner | ≥ 33 dB | 37.56 dB (37.64 dB on range 1) | tt_27C_1v80 | 0 | filter | met |
+| passband: gain at 0.5 fe less the ideal response | ±0.5 dB | +0.053 dB (−0.007 to +0.053 dB) | ff_85C_1v98 | 1 | filter | met |
+| stopband: attenuation at 2.7904 fe | ≥ 33 dB | 37.15 dB (37.15 to 38.13 dB) | ff_85C_1v98 | 0 | filter | met |
+| supply_rejection: 20 mV ripple on vdd at 0.5 fe | ≥ 50 dB | 52.01 dB (57.90 dB at ss_n40C_1v62 range 1; 56.60 and 62.38 dB at tt_27C_1v80, 65.11 and 62.66 dB at ff_85C_1v98) | ss_n40C_1v62 | 0 | filter | met at trtol=1, a low bound (see below) |
+| power_high: power from vdd | ≤ 0.35 mW | 0.216 mW (0.319 mW at ff_85C_1v98, not a row; 0.031 mW on range 0) | tt_27C_1v80 | 1 | filter | met |
+| output_offset: mean and 3 sigma of 30 mismatch samples | ±20 mV | −10.6 to +9.7 mV | tt_27C_1v80 | 1 | filter | met |
+| output_offset_low (our own): the same on the low range | ±20 mV | −11.9 to +11.9 mV | tt_27C_1v80 | 0 | filter | met |
+| phase_margin: each op-amp under its integrating-phase load | ≥ 55° | 62.1° (op-amp 3; 64.3° at tt_27C_1v80) | ff_85C_1v98 | 1 | extracted | met |
+| ugb_low, ugb_high: each op-amp | ≥ 0.5 / 4 MHz | 1.54 / 9.88 MHz (op-amp 2; 2.02 / 13.0 MHz at tt_27C_1v80) | ss_n40C_1v62 | 0 / 1 | extracted | met |
+| bias_startup: supply ramp, and restart with the core and cascode lines at zero | ≤ 20 us | 15.6 us | ss_n40C_1v62 | 0 | extracted | met |
+| swing_margin (our own): least distance of o1, o2 and out from a rail, 1 Vpp at 1.06 fe | ≥ 0.1 V | 0.167 V (0.167 to 0.328 V) | ss_n40C_1v62 | 1 | filter | met |
+| model_agreement: model gain at 0.5 fe less the transistors' | ±0.3 dB | −0.014 dB (−0.014 to +0.014 dB) | ff_85C_1v98 | 1 | model against filter | met |
+| logic_bench, logic_reset: failures of the sequencer's testbench around the model, unknown outputs after reset | 0 | 0 and 0 | no corner | | RTL and model in Icarus | met |
+| logic_slack_slow, logic_slack_fast: worst slack of the routed sequencer, 5% derate | ≥ 0 ns | +0.748 ns (ss_n40C_1v60), +0.101 ns (ff_n40C_1v95) | no corner | | routed | met |
+| logic_routing: routing and DRC violations | 0 | 0 | no corner | | routed | met |
+| range_change_ready (our own): high-range clocks from a range change to ready, sequencer as kit gates | 64 to 70 | RANGE_READY | tt_27C_1v80 | 0 to 1 | filter with gates | RANGE_READY_STATUS |
+| range_change_gain (our own): gain error over one period once ready is high | ±0.5 dB | RANGE_GAIN | tt_27C_1v80 | 1 | filter with gates | RANGE_GAIN_STATUS |
+| thd_model (stretch): 1 kHz at 0.5 Vpp, range 0 | ≤ −60 dB | −130.4 dB (−130.4 to −140.9 dB) | ff_85C_1v98 | 0 | model | met, gates nothing |
+| supply_rejection_100k (stretch) | ≥ 30 dB | 34.07 dB (34.07 to 37.47 dB) | ss_n40C_1v62 | 1 | filter | met, gates nothing |
+| supply_rejection_folded (our own, stretch): ripple at fc − fe/2, read at fe/2 | ≥ 50 dB | 28.65 dB (29.79 dB on range 0) | tt_27C_1v80 | 1 | filter | missed, gates nothing |
 
-signoff labels these whole-filter rows "on the schematic" because the switches, clock generator, prefilter and capacitor array have no layout; the op-amps and bias in them are extracted.
+"filter" is the whole filter in ngspice with the op-amps and bias extracted and the switches, clock generator, prefilter and capacitor array as schematics; signoff labels these rows "on the schematic" because those four cells have no layout. "extracted" is a drawn cell alone after extraction.
+
+The supply figures come from the supply deck at `trtol=1`. With the co-simulated sequencer that setting is not converged: at ss_n40C_1v62 on range 0 it reads 52.0 dB, where trtol=0.5 and 0.25 read 59.8 and 59.1 dB (scratch runs). Every tighter setting has read more rejection, so the CI figures are low bounds. The deck keeps trtol=1 for CI time, and the pending list carries the open step control (failure notes, supply figure moved by the co-simulated sequencer). Before the sequencer, with the range lines from two inverters, the same circuit read 49.1 dB there.
+
+The model's THD is far below the transistors'. At tt_27C_1v80 on range 0, `make thd` reads −134.8 dB on the model and −73.5 dB on the transistors (`runs/thd.txt`), because the model's only nonlinearity is the op-amps' DC transfer. Both meet the stretch row. The capacitor-ratio fault (the coupling capacitor one unit short) takes the transistors' attenuation to about 29 dB and fails the stopband row, and the model's attenuation moves with it (29.8 dB against 36.7 dB, scratch run at tt_27C_1v80 on range 1) while model_agreement stays met, because the model reads the same slipped ratios.
+
 
 The drawn cells pass DRC (KLayout and Magic) and LVS in `signoff run signoff/opamp.toml`:
 
@@ -68,15 +79,15 @@ The drawn cells pass DRC (KLayout and Magic) and LVS in `signoff run signoff/opa
 
 The op-amps place their n row under one routing channel with the p row above it, so that each net runs only between its own devices (o1 23 and 39 fF, out 79 and 143 fF including the leads of Cc). The extracted phase margin is 62.1 degrees or more at the three corners, and 56.4 degrees at the crossing corner ss_n40C_1v62 with low passives, range 1 (`runs/crossings.txt`).
 
-At the four crossing corners on both ranges (`make crossings`, `runs/crossings.txt`, drawn cells extracted) the whole filter reads 37.0 to 38.3 dB of attenuation, gain errors of -0.030 to +0.057 dB and 52.4 to 61.5 dB of supply rejection, except 46.8 dB (range 0) and 45.6 dB (range 1) at ss_n40C_1v62 with low passives, which the pending list carries. Start-up takes 13.8 us at most there.
+At the four crossing corners on both ranges (`make crossings`, `runs/crossings.txt`, drawn cells extracted) the whole filter reads 37.0 to 38.3 dB of attenuation, gain errors of -0.030 to +0.057 dB and 52.4 to 61.5 dB of supply rejection, except 46.8 dB (range 0) and 45.6 dB (range 1) at ss_n40C_1v62 with low passives, which the pending list carries (range lines from two inverters, trtol=1). Start-up takes 13.8 us at most there.
 
 The discrete-time check of the drawn capacitor ratios (`tools/ladder.tcl` on the built `capacitors` netlist, printed by every CI run) gives −0.078 dB at 0.5 fe and 35.95 dB of attenuation at 2.7904 fe, both relative to DC, with o1 and o2 peaking at 1.109 times the output from DC to 2 fe.
 
-Not built yet: the real-number model (so the model agreement and THD rows are not measured), the range sequencer with its flow, and the datasheet. `signoff/pending` lists each of them with every row not met.
+The crossing runs predate the sequencer and were not repeated with it. `signoff/pending` lists every row not met, with its reason. The datasheet (`doc/datasheet.rst`) gives the characteristics and typical curves.
 
 ## Running it
 
-The project needs ngspice, xschem, Magic, Tcl, the sky130A PDK under `$PDK_ROOT` and `signoff`, the sign-off command of this workplace. `signoff` judges each row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`.
+The project needs ngspice (with its `d_cosim` code model and Icarus plug-in), xschem, Magic, Tcl, Icarus Verilog, Yosys (with `read_slang`), OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. The datasheet's curves also need gnuplot (Debian's `gnuplot-nox`), Ghostscript and ImageMagick, which CI does not use. `signoff` judges each row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`.
 
 Build the netlists and layouts and run the response bench at the typical corner, which prints the table of its figures:
 
@@ -88,7 +99,7 @@ Run the tests, then the whole sign-off of every configuration in `signoff/` (thi
 
     make check
 
-Longer runs outside CI record their results under `runs/`: `make crossings` runs each block's shortest bench and the whole-filter response and supply benches at the crossing corners on both ranges, and `make integrator` splits one integrator's supply rejection into its op-amp and bias paths.
+Longer runs outside CI record their results under `runs/`: `make crossings` runs each block's shortest bench and the whole-filter response and supply benches at the crossing corners on both ranges, `make integrator` splits one integrator's supply rejection into its op-amp and bias paths, and `make thd` runs the 1 kHz distortion record on the transistors at tt_27C_1v80 beside the model's. `make plots` redraws the datasheet's curves from the recorded tables, and the targets `response-typical`, `supply-sweep`, `offset-samples` and `model-sweep` rerun those tables.
 
 ## Simulating the filter in a system testbench
 
