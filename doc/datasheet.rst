@@ -416,10 +416,10 @@ Range sequencer
      - 0
      - CI (flow), routed
    * - Clocks from a range change to ready, 50 to 400 kHz
-     - RANGE_READY
+     - 65.4
      - CI, filter with the sequencer as kit gates
    * - Gain at 0.5 fe less the ideal, once ready is high
-     - RANGE_GAIN dB
+     - +0.018 dB
      - CI, filter with the sequencer as kit gates
 
 The sequencer holds 38 standard cells after the flow. The logic testbench drives it around the model through resets, range changes that move the clock both ways and pin glitches shorter than a clock, and checks that the output stays within 0.1 dB of the settled response whenever ready is high.

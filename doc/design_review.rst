@@ -45,8 +45,8 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
    * - R7
      - 51 whole-filter transients and a sequencer at transistor level put CI near 70 minutes.
      - Major
-     - 100 clocks of settling and a 100-clock window (110 clocks for offset). The sequencer is not built yet.
-     - One response run at tt_27C_1v80 on range 1 took 72 s of CPU on one thread (0.36 s a clock) on an otherwise idle machine. The whole CI, with its 87 transistor runs (75 of them whole-filter transients), took 460 s of wall time on 8 cores (CI run of 2026-12-24).
+     - 100 clocks of settling and a 100-clock window (110 clocks for offset). The sequencer runs in Icarus through ``d_cosim`` in every whole-filter bench and drives kit buffer cells at transistor level, and its gates run at transistor level only in the range-change bench.
+     - One response run at tt_27C_1v80 on range 1 took 72 s of CPU on one thread (0.36 s a clock) on an otherwise idle machine. The whole CI, with its 87 transistor runs (75 of them whole-filter transients), took 460 s of wall time on 8 cores (CI run of 2026-12-24). With the sequencer, one response transient at tt_27C_1v80 on range 1 took 390 s of CPU against 335 s with two inverters, and the range-change bench about 40 minutes. The CI run of commit ef48d2b took 7096 s in all, 5698 s of it for the filter's specification check, where the range-change bench started last. The finding stands in part: the aim of 30 minutes is not met (pending row ci_time).
    * - R8
      - ready can be high for a clock or two after a range change, and a count sized from the ladder alone releases early after reset.
      - Minor

@@ -56,8 +56,8 @@ The op-amps and the bias are drawn in Magic and every bench below simulates thei
 | logic_bench, logic_reset: failures of the sequencer's testbench around the model, unknown outputs after reset | 0 | 0 and 0 | no corner | | RTL and model in Icarus | met |
 | logic_slack_slow, logic_slack_fast: worst slack of the routed sequencer, 5% derate | ≥ 0 ns | +0.748 ns (ss_n40C_1v60), +0.101 ns (ff_n40C_1v95) | no corner | | routed | met |
 | logic_routing: routing and DRC violations | 0 | 0 | no corner | | routed | met |
-| range_change_ready (our own): high-range clocks from a range change to ready, sequencer as kit gates | 64 to 70 | RANGE_READY | tt_27C_1v80 | 0 to 1 | filter with gates | RANGE_READY_STATUS |
-| range_change_gain (our own): gain error over one period once ready is high | ±0.5 dB | RANGE_GAIN | tt_27C_1v80 | 1 | filter with gates | RANGE_GAIN_STATUS |
+| range_change_ready (our own): high-range clocks from a range change to ready, sequencer as kit gates | 64 to 70 | 65.4 clocks | tt_27C_1v80 | 0 to 1 | filter with gates | met |
+| range_change_gain (our own): gain error over one period once ready is high | ±0.5 dB | +0.018 dB | tt_27C_1v80 | 1 | filter with gates | met |
 | thd_model (stretch): 1 kHz at 0.5 Vpp, range 0 | ≤ −60 dB | −130.4 dB (−130.4 to −140.9 dB) | ff_85C_1v98 | 0 | model | met, gates nothing |
 | supply_rejection_100k (stretch) | ≥ 30 dB | 34.07 dB (34.07 to 37.47 dB) | ss_n40C_1v62 | 1 | filter | met, gates nothing |
 | supply_rejection_folded (our own, stretch): ripple at fc − fe/2, read at fe/2 | ≥ 50 dB | 28.65 dB (29.79 dB on range 0) | tt_27C_1v80 | 1 | filter | missed, gates nothing |
@@ -66,7 +66,7 @@ The op-amps and the bias are drawn in Magic and every bench below simulates thei
 
 The supply figures come from the supply deck at `trtol=1`. With the co-simulated sequencer that setting is not converged: at ss_n40C_1v62 on range 0 it reads 52.0 dB, where trtol=0.5 and 0.25 read 59.8 and 59.1 dB (scratch runs). Every tighter setting has read more rejection, so the CI figures are low bounds. The deck keeps trtol=1 for CI time, and the pending list carries the open step control (failure notes, supply figure moved by the co-simulated sequencer). Before the sequencer, with the range lines from two inverters, the same circuit read 49.1 dB there.
 
-The model's THD is far below the transistors'. At tt_27C_1v80 on range 0, `make thd` reads −134.8 dB on the model and −73.5 dB on the transistors (`runs/thd.txt`), because the model's only nonlinearity is the op-amps' DC transfer. Both meet the stretch row. The capacitor-ratio fault (the coupling capacitor one unit short) takes the transistors' attenuation to about 29 dB and fails the stopband row, and the model's attenuation moves with it (29.8 dB against 36.7 dB, scratch run at tt_27C_1v80 on range 1) while model_agreement stays met, because the model reads the same slipped ratios.
+The model's THD is far below the transistors'. At tt_27C_1v80 on range 0, `make thd` reads −134.8 dB on the model and −73.5 dB on the transistors (`runs/thd.txt`), because the model's only nonlinearity is the op-amps' DC transfer. Both meet the stretch row. The capacitor-ratio fault (the coupling capacitor one unit short) takes the transistors' attenuation to about 29 dB and fails the stopband row, and the model's attenuation moves with it (the CI fault run reads 28.70 to 29.25 dB on the transistors and 29.66 to 30.03 dB on the model over the three corners and both ranges, against 37.15 dB and more and 36.47 dB and more without it) while model_agreement stays met, because the model reads the same slipped ratios.
 
 
 The drawn cells pass DRC (KLayout and Magic) and LVS in `signoff run signoff/opamp.toml`:
@@ -123,8 +123,9 @@ The model follows a range change that also moves the clock, because it measures 
 
 ## Run times
 
-- A whole-filter run takes `trtol=1`, which costs about 2.4 times the default control a clock. A supply run (200 clocks) takes 630 to 1000 s of CPU, a response run (110 clocks) about 350 s and an offset sample (60 clocks, KLU solver) about 180 s.
-- `.ci/run` in a clean clone of commit ca29325 with an empty HOME took 3978 s (66 minutes) on 8 cores, against 5899 s for the landed CI of the previous design: the filter's specification rows 3202 s, its two faults 752 s, the rest (netlists, layouts, tests, the op-amp sign-off) under a minute. Looser step control and shorter supply runs changed the figures (design failure notes, step control and solver), so only the response deck was shortened, the folded supply row runs at the typical corner alone and the offset deck takes the KLU solver. The 30-minute aim is not met, and the pending list carries it.
+- A whole-filter run takes `trtol=1`, which costs about 2.4 times the default control a clock. A supply run (200 clocks) takes 630 to 1000 s of CPU, an offset sample (60 clocks, KLU solver) about 180 s, and a response run about 600 s, since its command runs the block deck (about 150 s) and the model beside the 110-clock transient. The co-simulated sequencer adds about 17% to a whole-filter run (390 against 335 s on one response transient at tt_27C_1v80).
+- The range-change bench, with the sequencer's gates at transistor level and `reltol=1e-4`, took about 40 minutes of CPU on one thread. In CI it started last and set the length of the specification check.
+- `.ci/run` in a clean clone of commit ef48d2b with an empty HOME: the whole run took 7096 s (118 minutes) on 8 cores and ended SIGNOFF PASS for both configurations, with the filter's specification check 5698 s and its three faults 1375 s. The previous design's CI took 3978 s. The 30-minute aim is not met, and the pending list carries it.
 
 ## Layout of the repository
 
