@@ -2,6 +2,8 @@ offset: output offset with the input at analog ground
 .param range=1
 .include ../cells/filter.spice
 .include harness.spice
+.param step_scale=1
+.csparam step_scale={step_scale}
 
 * supply
 vdd vdd 0 {vdd}
@@ -10,22 +12,30 @@ vdd vdd 0 {vdd}
 vin source 0 {vdd/2}
 rsig source in 100
 
-.save v(out)
-
-* One mismatch sample read -3.49 mV at the default control and -3.16 mV at trtol=1,
-* more than 0.2 mV apart, so this deck takes the same control as the others.
-* KLU reads within 0.01 mV of the default solver here and saves a sixth of the time.
-.option trtol=1 klu
+.save v(out) v(ready)
+.option klu
 
 .control
 set num_threads=1
+
+* step control, converged against half of it (runs/step_control.txt)
+let trtol = 1*step_scale
+option trtol=$&trtol
+echo "step control: trtol $&trtol"
 let step = period/20
-let stop = period*60
+let stop = period*78
 tran $&step $&stop
 
-* average over the last ten clocks, five time constants of the slowest mode in
-let start = period*50
-meas tran output avg v(out) from=$&start to=$&stop
+* average over eight clocks from ready on
+let half = vdd/2
+meas tran ready_time when v(ready)=$&half rise=1
+let start = ready_time
+let end = ready_time + 8*period
+if end > stop
+  echo "offset: the run ends before eight clocks after ready"
+  quit 1
+end
+meas tran output avg v(out) from=$&start to=$&end
 let offset = (output - vdd/2)*1e3
 echo "offset_mv = $&offset"
 .endc

@@ -4,6 +4,8 @@ supply: 20 mV ripple on vdd, input at analog ground
 .param ripple_fold=0
 .include ../cells/filter.spice
 .include harness.spice
+.param step_scale=1
+.csparam step_scale={step_scale}
 
 * supply with 20 mV peak ripple, 0.5 fe unless ripple_hz is given
 * ripple_fold = 1 puts it at fc - fe/2, which sampling folds onto fe/2.
@@ -15,21 +17,23 @@ vdd vdd 0 dc {vdd} sin({vdd} 0.02 {ripple})
 vin source 0 {vdd/2}
 rsig source in 100
 
-.save v(vdd) v(out)
-* The default truncation-error control reads a false supply tone, because the
-* ripple moves the clock edges by a fraction of a nanosecond. With the co-simulated
-* sequencer trtol=1 still reads the rejection about 7 dB low at ss_n40C_1v62, against
-* 0.5 and 0.25, which agree; trtol=1 is kept for CI time, so the figure is a low bound.
-.option trtol=1
+.save v(vdd) v(out) v(ready)
 
 .control
 set num_threads=1
+
+* step control, converged against half of it (runs/step_control.txt)
+let trtol = 0.5*step_scale
+option trtol=$&trtol
+echo "step control: trtol $&trtol"
 let step = period/20
-let stop = period*200
+let stop = period*170
 tran $&step $&stop
-linearize v(vdd) v(out)
+
+* two periods of the ripple at fe/2 from ready on
+linearize v(vdd) v(out) v(ready)
 set wr_singlescale
 set wr_vecnames
-wrdata supply.dat v(vdd) v(out)
+wrdata supply.dat v(vdd) v(out) v(ready)
 .endc
 .end

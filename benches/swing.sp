@@ -2,6 +2,8 @@ swing: 1 Vpp near the edge through the whole filter, distance of the op-amp outp
 .param range=1
 .include ../cells/filter.spice
 .include harness.spice
+.param step_scale=1
+.csparam step_scale={step_scale}
 
 * supply
 vdd vdd 0 {vdd}
@@ -10,25 +12,34 @@ vdd vdd 0 {vdd}
 vtone source 0 sin({vdd/2} 0.5 {1.06*fe})
 rsig source in 100
 
-.save v(xfilter.o1) v(xfilter.o2) v(out)
-* same step control as the other whole-filter decks
-.option trtol=1
+.save v(xfilter.o1) v(xfilter.o2) v(out) v(ready)
 
 .control
 set num_threads=1
+
+* step control, converged against half of it (runs/step_control.txt)
+let trtol = 1*step_scale
+option trtol=$&trtol
+echo "step control: trtol $&trtol"
 let step = period/20
 let stop = period*100
 tran $&step $&stop
 
-* The slowest ladder mode (a pole pair at |z| = 0.910) has a time constant of
-* 10.6 clocks, so 60 clocks leave 0.35 % of the start-up transient.
-let start = period*60
-meas tran high1 max v(xfilter.o1) from=$&start to=$&stop
-meas tran low1 min v(xfilter.o1) from=$&start to=$&stop
-meas tran high2 max v(xfilter.o2) from=$&start to=$&stop
-meas tran low2 min v(xfilter.o2) from=$&start to=$&stop
-meas tran high3 max v(out) from=$&start to=$&stop
-meas tran low3 min v(out) from=$&start to=$&stop
+* 30 clocks from ready on, more than one period of the tone
+let half = vdd/2
+meas tran ready_time when v(ready)=$&half rise=1
+let start = ready_time
+let end = ready_time + 30*period
+if end > stop
+  echo "swing: the run ends before 30 clocks after ready"
+  quit 1
+end
+meas tran high1 max v(xfilter.o1) from=$&start to=$&end
+meas tran low1 min v(xfilter.o1) from=$&start to=$&end
+meas tran high2 max v(xfilter.o2) from=$&start to=$&end
+meas tran low2 min v(xfilter.o2) from=$&start to=$&end
+meas tran high3 max v(out) from=$&start to=$&end
+meas tran low3 min v(out) from=$&start to=$&end
 
 * least distance from either rail
 echo "o1 from $&low1 to $&high1, o2 from $&low2 to $&high2, out from $&low3 to $&high3"

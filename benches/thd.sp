@@ -3,6 +3,10 @@ thd: 1 kHz at 0.5 Vpp through the whole filter on the low range
 .include ../cells/filter.spice
 .include harness.spice
 
+.param step_scale=1
+.csparam step_scale={step_scale}
+.param direct=0
+
 * supply
 vdd vdd 0 {vdd}
 
@@ -10,18 +14,26 @@ vdd vdd 0 {vdd}
 vtone source 0 sin({vdd/2} 0.25 1k)
 rsig source in 100
 
-.save v(in) v(out)
-* same step control as the response deck
-.option trtol=1
+* With direct=1 an ideal copy of the tone holds the prefilter's output through
+* 1 Ohm, so that neither the prefilter nor its load by the input branch can
+* distort. The .if form is not used because it breaks the kit's parameters.
+vdirect direct_source 0 sin({vdd/2} 0.25 1k)
+rdirect direct_source xfilter.vin {direct > 0.5 ? 1 : 1e12}
+
+.save v(in) v(xfilter.vin) v(xfilter.o1) v(xfilter.o2) v(out) v(ready)
 
 .control
 set num_threads=1
+
+* step control, converged against half of it (runs/thd.txt)
+let trtol = 0.5*step_scale
+option trtol=$&trtol
 let step = period/20
-let stop = period*360
+let stop = period*600
 tran $&step $&stop
-linearize v(in) v(out)
+linearize v(in) v(xfilter.vin) v(xfilter.o1) v(xfilter.o2) v(out) v(ready)
 set wr_singlescale
 set wr_vecnames
-wrdata thd.dat v(in) v(out)
+wrdata thd.dat v(in) v(xfilter.vin) v(xfilter.o1) v(xfilter.o2) v(out) v(ready)
 .endc
 .end

@@ -104,5 +104,26 @@ test thd-12 {missing column fails} -body {
     thd::record_db $path v(in) $fundamental 0 20
 } -returnCodes error -result {no column v(in)}
 
+test thd-13 {each harmonic of the known signal below the fundamental} -body {
+    lassign [thd::harmonics $times $known $fundamental 0.0 0.02] second third fourth fifth
+    list [near $second -40.0 0.001] [near $third -50.0 0.001] [expr {max($fourth, $fifth) < -200.0}]
+} -result {1 1 1}
+
+test thd-14 {levels of -40 and -50 dB sum to the known THD} -body {
+    near [thd::total {-40.0 -50.0}] -39.586 0.001
+} -result 1
+
+test thd-15 {signal shorter than its times fails} -body {
+    thd::harmonics $times [lrange $known 0 end-1] $fundamental 0.0 0.02
+} -returnCodes error -result {signal and time differ in length}
+
+test thd-16 {no levels to sum fails} -body {
+    thd::total {}
+} -returnCodes error -result {no harmonics to sum}
+
+test thd-17 {garbled level fails} -body {
+    thd::total {-40.0 -5O.0}
+} -returnCodes error -result {not a level in dB: -5O.0}
+
 file delete -force $scratch
 cleanupTests

@@ -86,6 +86,11 @@ proc clock_times {edge} {
     return $times
 }
 
+# ready rising at the given clock
+proc ready_column {times edge clock} {
+    lmap t $times {expr {$t * 25.0 * $edge >= $clock ? 1.8 : 0.0}}
+}
+
 # Response record whose output has the given gains from clock 50 to 120,
 # and other gains before and after, which a wrong window would read.
 proc response_record {directory edge passband_db stopband_db} {
@@ -101,7 +106,8 @@ proc response_record {directory edge passband_db stopband_db} {
     set output [lmap t $times inside $settled outside $unsettled {
         expr {$t * $clock >= 50.0 && $t * $clock <= 120.0 ? $inside : $outside}
     }]
-    tonefit::write [file join $directory response.dat] {time v(in) v(out)} [list $times $input $output]
+    tonefit::write [file join $directory response.dat] {time v(in) v(out) v(ready)} \
+        [list $times $input $output [ready_column $times $edge 50.5]]
 }
 
 proc supply_record {directory edge ripple rejection_db {other 0.0}} {
@@ -109,7 +115,8 @@ proc supply_record {directory edge ripple rejection_db {other 0.0}} {
     set supply [tones $times 1.8 [list $ripple 0.02 -1.5708]]
     set output [tones $times 0.9 [list $ripple [expr {0.02 * pow(10.0, -$rejection_db / 20.0)}] 1.0 \
         [expr {0.5 * $edge}] $other 0.0]]
-    tonefit::write [file join $directory supply.dat] {time v(vdd) v(out)} [list $times $supply $output]
+    tonefit::write [file join $directory supply.dat] {time v(vdd) v(out) v(ready)} \
+        [list $times $supply $output [ready_column $times $edge 66.5]]
 }
 
 set ideal [elliptic::ideal_db 0.5]
@@ -117,7 +124,7 @@ set ideal [elliptic::ideal_db 0.5]
 test response-1 {low range gain error and attenuation} -body {
     set directory [run_directory response-low]
     response_record $directory 2e3 [expr {$ideal + 0.1}] -35.0
-    set values [figures [run response.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0]]]
+    set values [figures [run response_bench.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0 SIGNOFF_VDD=1.8] fit]]
     list [near [dict get $values gain_error_db] 0.1 0.001] [near [dict get $values attenuation_db] 35.0 0.001] \
         [near [dict get $values gain_db] [expr {$ideal + 0.1}] 0.001]
 } -result {1 1 1}
@@ -125,22 +132,22 @@ test response-1 {low range gain error and attenuation} -body {
 test response-2 {high range with a negative gain error} -body {
     set directory [run_directory response-high]
     response_record $directory 16e3 [expr {$ideal - 0.3}] -40.0
-    set values [figures [run response.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=1]]]
+    set values [figures [run response_bench.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=1 SIGNOFF_VDD=1.8] fit]]
     list [near [dict get $values gain_error_db] -0.3 0.001] [near [dict get $values attenuation_db] 40.0 0.001]
 } -result {1 1}
 
 test response-3 {high-range record read as the low range fails} -body {
-    failed_cleanly [run response.tcl [list SIGNOFF_DIR=[file join $scratch response-high] SIGNOFF_RANGE=0]]
+    failed_cleanly [run response_bench.tcl [list SIGNOFF_DIR=[file join $scratch response-high] SIGNOFF_RANGE=0 SIGNOFF_VDD=1.8] fit]
 } -result {1 1 1}
 
 test response-4 {missing record fails} -body {
-    failed_cleanly [run response.tcl [list SIGNOFF_DIR=[run_directory response-missing] SIGNOFF_RANGE=0]]
+    failed_cleanly [run response_bench.tcl [list SIGNOFF_DIR=[run_directory response-missing] SIGNOFF_RANGE=0 SIGNOFF_VDD=1.8] fit]
 } -result {1 1 1}
 
 test response-5 {empty record fails} -body {
     set directory [run_directory response-empty]
     close [open [file join $directory response.dat] w]
-    failed_cleanly [run response.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0]]
+    failed_cleanly [run response_bench.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0 SIGNOFF_VDD=1.8] fit]
 } -result {1 1 1}
 
 test response-6 {garbled record fails} -body {
@@ -151,48 +158,67 @@ test response-6 {garbled record fails} -body {
     set channel [open [file join $directory response.dat] w]
     puts -nonewline $channel [join $lines \n]
     close $channel
-    failed_cleanly [run response.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0]]
+    failed_cleanly [run response_bench.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0 SIGNOFF_VDD=1.8] fit]
 } -result {1 1 1}
 
 test response-7 {record missing the output column fails} -body {
     set directory [run_directory response-column]
     set times [clock_times 2e3]
     tonefit::write [file join $directory response.dat] {time v(in) v(x)} [list $times $times $times]
-    failed_cleanly [run response.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0]]
+    failed_cleanly [run response_bench.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0 SIGNOFF_VDD=1.8] fit]
 } -result {1 1 1}
 
 test response-8 {record with too few samples in the window fails} -body {
     set directory [run_directory response-sparse]
     set times [lmap t [clock_times 2e3] {expr {$t * 400.0}}]
-    tonefit::write [file join $directory response.dat] {time v(in) v(out)} [list $times $times $times]
-    set result [run response.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0]]
+    set ready [lmap t $times {expr {1.8}}]
+    tonefit::write [file join $directory response.dat] {time v(in) v(out) v(ready)} [list $times $times $times $ready]
+    set result [run response_bench.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0 SIGNOFF_VDD=1.8] fit]
     list {*}[failed_cleanly $result] [string match {*samples in the window*} [dict get $result stderr]]
+} -result {1 1 1 1}
+
+test response-10 {record whose ready never rises fails} -body {
+    set directory [run_directory response-not-ready]
+    set times [clock_times 2e3]
+    set low [lmap t $times {expr {0.0}}]
+    tonefit::write [file join $directory response.dat] {time v(in) v(out) v(ready)} [list $times $times $times $low]
+    set result [run response_bench.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0 SIGNOFF_VDD=1.8] fit]
+    list {*}[failed_cleanly $result] [string match {*ready never rises*} [dict get $result stderr]]
+} -result {1 1 1 1}
+
+test response-11 {ready too late for the window fails} -body {
+    set directory [run_directory response-late]
+    set times [clock_times 2e3]
+    tonefit::write [file join $directory response.dat] {time v(in) v(out) v(ready)} \
+        [list $times $times $times [ready_column $times 2e3 210.0]]
+    set result [run response_bench.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0 SIGNOFF_VDD=1.8] fit]
+    list {*}[failed_cleanly $result] [string match {*clocks before the end of the window*} [dict get $result stderr]]
 } -result {1 1 1 1}
 
 test response-9 {range must be set, and 0 or 1} -body {
     set directory [file join $scratch response-low]
-    concat [failed_cleanly [run response.tcl [list SIGNOFF_DIR=$directory]]] \
-        [failed_cleanly [run response.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=2]]]
+    concat [failed_cleanly [run response_bench.tcl [list SIGNOFF_DIR=$directory SIGNOFF_VDD=1.8] fit]] \
+        [failed_cleanly [run response_bench.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=2 SIGNOFF_VDD=1.8] fit]]
 } -result {1 1 1 1 1 1}
 
 test supply-1 {default ripple at 0.5 fe, low range} -body {
     set directory [run_directory supply-low]
     supply_record $directory 2e3 1e3 55.0
-    set values [figures [run supply.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0]]]
+    set values [figures [run supply.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0 SIGNOFF_VDD=1.8]]]
     near [dict get $values rejection_db] 55.0 0.001
 } -result 1
 
 test supply-2 {ripple frequency from the environment, with other output at 0.5 fe} -body {
     set directory [run_directory supply-high]
     supply_record $directory 16e3 100e3 32.0 1e-3
-    set values [figures [run supply.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=1 SIGNOFF_RIPPLE_HZ=100000]]]
+    set values [figures [run supply.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=1 SIGNOFF_RIPPLE_HZ=100000 SIGNOFF_VDD=1.8]]]
     near [dict get $values rejection_db] 32.0 0.001
 } -result 1
 
 test supply-3 {zero ripple frequency falls back to 0.5 fe} -body {
     set directory [run_directory supply-zero]
     supply_record $directory 16e3 8e3 61.0
-    set values [figures [run supply.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=1 SIGNOFF_RIPPLE_HZ=0]]]
+    set values [figures [run supply.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=1 SIGNOFF_RIPPLE_HZ=0 SIGNOFF_VDD=1.8]]]
     near [dict get $values rejection_db] 61.0 0.001
 } -result 1
 
@@ -204,8 +230,9 @@ test supply-fold-1 {ripple at fc - fe/2 read at the folded tone, high range} -bo
     set supply [tones $times 1.8 [list $ripple 0.02 -1.5708]]
     set output [tones $times 0.9 [list [expr {0.5 * $edge}] [expr {0.02 * pow(10.0, -37.0 / 20.0)}] 0.4 \
         $ripple [expr {0.02 * pow(10.0, -20.0 / 20.0)}] 1.0]]
-    tonefit::write [file join $directory supply.dat] {time v(vdd) v(out)} [list $times $supply $output]
-    set values [figures [run supply.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=1 SIGNOFF_RIPPLE_FOLD=1]]]
+    tonefit::write [file join $directory supply.dat] {time v(vdd) v(out) v(ready)} \
+        [list $times $supply $output [ready_column $times $edge 66.5]]
+    set values [figures [run supply.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=1 SIGNOFF_RIPPLE_FOLD=1 SIGNOFF_VDD=1.8]]]
     list [near [dict get $values folded_rejection_db] 37.0 0.001] [dict exists $values rejection_db]
 } -result {1 0}
 
@@ -217,27 +244,32 @@ test supply-fold-2 {folded tone on the low range, weaker than the direct one} -b
     set supply [tones $times 1.8 [list $ripple 0.02 0.0]]
     set output [tones $times 0.9 [list [expr {0.5 * $edge}] [expr {0.02 * pow(10.0, -52.0 / 20.0)}] -1.0 \
         $ripple [expr {0.02 * pow(10.0, -30.0 / 20.0)}] 0.2]]
-    tonefit::write [file join $directory supply.dat] {time v(vdd) v(out)} [list $times $supply $output]
-    set values [figures [run supply.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0 SIGNOFF_RIPPLE_FOLD=1]]]
+    tonefit::write [file join $directory supply.dat] {time v(vdd) v(out) v(ready)} \
+        [list $times $supply $output [ready_column $times $edge 66.5]]
+    set values [figures [run supply.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0 SIGNOFF_RIPPLE_FOLD=1 SIGNOFF_VDD=1.8]]]
     near [dict get $values folded_rejection_db] 52.0 0.001
 } -result 1
 
 test supply-fold-3 {garbled fold setting fails} -body {
-    failed_cleanly [run supply.tcl [list SIGNOFF_DIR=[file join $scratch supply-fold-high] SIGNOFF_RANGE=1 SIGNOFF_RIPPLE_FOLD=yes]]
+    failed_cleanly [run supply.tcl [list SIGNOFF_DIR=[file join $scratch supply-fold-high] SIGNOFF_RANGE=1 SIGNOFF_RIPPLE_FOLD=yes SIGNOFF_VDD=1.8]]
+} -result {1 1 1}
+
+test supply-9 {supply voltage must be set} -body {
+    failed_cleanly [run supply.tcl [list SIGNOFF_DIR=[file join $scratch supply-low] SIGNOFF_RANGE=0]]
 } -result {1 1 1}
 
 test supply-4 {garbled ripple frequency fails} -body {
-    failed_cleanly [run supply.tcl [list SIGNOFF_DIR=[file join $scratch supply-high] SIGNOFF_RANGE=1 SIGNOFF_RIPPLE_HZ=100k]]
+    failed_cleanly [run supply.tcl [list SIGNOFF_DIR=[file join $scratch supply-high] SIGNOFF_RANGE=1 SIGNOFF_RIPPLE_HZ=100k SIGNOFF_VDD=1.8]]
 } -result {1 1 1}
 
 test supply-5 {missing record fails} -body {
-    failed_cleanly [run supply.tcl [list SIGNOFF_DIR=[run_directory supply-missing] SIGNOFF_RANGE=0]]
+    failed_cleanly [run supply.tcl [list SIGNOFF_DIR=[run_directory supply-missing] SIGNOFF_RANGE=0 SIGNOFF_VDD=1.8]]
 } -result {1 1 1}
 
 test supply-6 {empty record fails} -body {
     set directory [run_directory supply-empty]
     close [open [file join $directory supply.dat] w]
-    failed_cleanly [run supply.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0]]
+    failed_cleanly [run supply.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0 SIGNOFF_VDD=1.8]]
 } -result {1 1 1}
 
 test supply-7 {garbled record fails} -body {
@@ -245,14 +277,14 @@ test supply-7 {garbled record fails} -body {
     set channel [open [file join $directory supply.dat] w]
     puts $channel "time v(vdd) v(out)\n0 1.8 0.9\n1e-6 1.8 --0.9"
     close $channel
-    failed_cleanly [run supply.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0]]
+    failed_cleanly [run supply.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0 SIGNOFF_VDD=1.8]]
 } -result {1 1 1}
 
 test supply-8 {record missing the supply column fails} -body {
     set directory [run_directory supply-column]
     set times [clock_times 2e3]
     tonefit::write [file join $directory supply.dat] {time v(in) v(out)} [list $times $times $times]
-    failed_cleanly [run supply.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0]]
+    failed_cleanly [run supply.tcl [list SIGNOFF_DIR=$directory SIGNOFF_RANGE=0 SIGNOFF_VDD=1.8]]
 } -result {1 1 1}
 
 test ladder-tool-1 {prints the three figures} -body {

@@ -12,7 +12,9 @@ namespace eval bench {
     # the periods that the distortion is taken over after the ladder settles
     variable thd_clocks 2250
     variable thd_periods {4 44}
-    variable transistor_thd_periods {2 7}
+    # ten periods of the tone from the rise of ready
+    variable transistor_thd_clocks 500
+    variable transistor_thd_nodes {vin v(xfilter.vin) o1 v(xfilter.o1) o2 v(xfilter.o2) out v(out)}
 }
 
 proc bench::environment {name} {
@@ -29,17 +31,31 @@ proc bench::read_text {path} {
     return $text
 }
 
-# An included file that names $ROOT (the sequencer's co-simulation image)
-# gets a copy in the run folder with the project's path written in.
+# An included file that names $ROOT (the sequencer's co-simulation image), or
+# includes one that does, gets a copy in the run folder with the project's path
+# written in and its own includes resolved the same way.
 proc bench::resolve {path} {
     global root
     set text [read_text $path]
-    if {[string first {$ROOT} $text] < 0} {
+    set lines {}
+    set changed [expr {[string first {$ROOT} $text] >= 0}]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> include] && [file pathtype $include] eq "relative"} {
+            set target [file normalize [file join [file dirname $path] $include]]
+            set resolved [resolve $target]
+            if {$resolved ne $target} {
+                set changed 1
+            }
+            set line ".include $resolved"
+        }
+        lappend lines $line
+    }
+    if {!$changed} {
         return $path
     }
     set copy [file join [environment SIGNOFF_DIR] [file tail $path]]
     set channel [open $copy w]
-    puts -nonewline $channel [string map [list {$ROOT} $root] $text]
+    puts -nonewline $channel [string map [list {$ROOT} $root] [join $lines \n]]
     close $channel
     return $copy
 }
@@ -53,6 +69,9 @@ proc bench::write_deck {source name} {
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\s*\.param\s+(range|vdd)\s*=} $line]} {
             continue
+        }
+        if {[regexp -nocase {^\s*\.param\s+step_scale\s*=} $line] && [info exists ::env(SIGNOFF_STEP_SCALE)]} {
+            set line ".param step_scale=[environment SIGNOFF_STEP_SCALE]"
         }
         if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
             set line ".include [resolve [file normalize [file join $root [file dirname $source] $path]]]"
@@ -69,17 +88,10 @@ proc bench::write_deck {source name} {
     return $path
 }
 
-# ngspice runs in the background; finish_spice waits and returns its log.
-proc bench::start_spice {deck} {
+# One ngspice at a time; returns the text of its log, written beside the deck.
+proc bench::run_spice {deck} {
     set log [file rootname $deck].log
-    set channel [open "|ngspice -b -o [list $log] [list $deck] 2>@1" r]
-    return [list $channel $log]
-}
-
-proc bench::finish_spice {run} {
-    lassign $run channel log
-    read $channel
-    if {[catch {close $channel} message]} {
+    if {[catch {exec ngspice -b -o $log $deck 2>@1} message]} {
         error "ngspice failed on [file tail $log]: $message"
     }
     set text [read_text $log]
@@ -89,23 +101,6 @@ proc bench::finish_spice {run} {
         }
     }
     return $text
-}
-
-# Both runs always finish, so that no ngspice is left behind on a failure.
-proc bench::finish_all {runs} {
-    set failures {}
-    set logs {}
-    foreach run $runs {
-        if {[catch {finish_spice $run} text]} {
-            lappend failures $text
-        } else {
-            lappend logs $text
-        }
-    }
-    if {[llength $failures] > 0} {
-        error [join $failures "; "]
-    }
-    return $logs
 }
 
 proc bench::figure {text name} {
@@ -160,14 +155,24 @@ proc bench::model_thd {binary parameters} {
     return [thd::record_db $record v(out) 1000.0 {*}$thd_periods]
 }
 
-# gains at 0.5 fe and 2.7904 fe over the response deck's window
-proc bench::tone_gains {path edge} {
-    set record [tonefit::read $path]
+# gains at 0.5 fe and 2.7904 fe over one period of the lower tone
+proc bench::tone_gains {record edge window} {
     set frequencies [list [expr {0.5 * $edge}] [expr {2.7904 * $edge}]]
     lassign [tonefit::fit [tonefit::column $record time] \
         [list [tonefit::column $record v(in)] [tonefit::column $record v(out)]] \
-        $frequencies {*}[tonefit::window $edge 60 110]] input output
+        $frequencies {*}$window] input output
     return [list [tonefit::gain_db $input $output 0] [tonefit::gain_db $input $output 1]]
+}
+
+# Transistor figures from the response deck's record, over one period of the
+# lower tone from the moment ready rises
+proc bench::fit_record {} {
+    set edge [tonefit::edge_frequency]
+    set record [tonefit::read [file join [environment SIGNOFF_DIR] response.dat]]
+    set window [tonefit::ready_window $record [environment SIGNOFF_VDD] $edge 50]
+    lassign [tone_gains $record $edge $window] passband stopband
+    return [dict create window $window gain_db $passband \
+        gain_error_db [expr {$passband - [elliptic::ideal_db 0.5]}] attenuation_db [expr {-$stopband}]]
 }
 
 proc bench::response {} {
@@ -176,28 +181,30 @@ proc bench::response {} {
     set edge [tonefit::edge_frequency]
     set range [expr {$edge > 4e3 ? 1 : 0}]
 
-    # block runs and the whole filter side by side
-    set blocks [start_spice [write_deck benches/blocks.sp blocks.sp]]
-    set whole [start_spice [write_deck benches/response.sp response.sp]]
-    set whole_log [lindex [finish_all [list $blocks $whole]] 1]
-    set parameters [write_parameters [lindex $blocks 1]]
+    # block runs, then the whole filter
+    set blocks [write_deck benches/blocks.sp blocks.sp]
+    run_spice $blocks
+    set parameters [write_parameters [file rootname $blocks].log]
+    set whole_log [run_spice [write_deck benches/response.sp response.sp]]
 
-    # model with the response deck's tones
+    set transistors [fit_record]
+    set window [dict get $transistors window]
+    set passband [dict get $transistors gain_db]
+    set power [figure $whole_log power_mw]
+
+    # model with the same tones, over the same window
     set binary [compile_model]
     set model_record [file join $directory model.dat]
-    run_model $binary $parameters $model_record +range=$range +clocks=110 +samples=20 \
+    set clocks [expr {int(ceil([lindex $window 1] * 25.0 * $edge)) + 1}]
+    run_model $binary $parameters $model_record +range=$range +clocks=$clocks +samples=20 \
         +tone1=[expr {0.5 * $edge}] +tone2=[expr {2.7904 * $edge}] +amplitude=0.25
-    lassign [tone_gains $model_record $edge] model_passband model_stopband
+    lassign [tone_gains [tonefit::read $model_record] $edge $window] model_passband model_stopband
     set thd [model_thd $binary $parameters]
-
-    # transistors
-    lassign [tone_gains [file join $directory response.dat] $edge] passband stopband
-    set power [figure $whole_log power_mw]
 
     return [list \
         gain_db $passband \
-        gain_error_db [expr {$passband - [elliptic::ideal_db 0.5]}] \
-        attenuation_db [expr {-$stopband}] \
+        gain_error_db [dict get $transistors gain_error_db] \
+        attenuation_db [dict get $transistors attenuation_db] \
         power_mw $power \
         model_gain_db $model_passband \
         model_attenuation_db [expr {-$model_stopband}] \
@@ -206,19 +213,53 @@ proc bench::response {} {
 }
 
 # Distortion of the whole filter on transistors from benches/thd.sp, beside
-# the model's at the same corner
+# the model's at the same corner. The deck's diagnostic switch (direct) takes
+# the value of --at where given, as write_deck does for step_scale.
 proc bench::distortion {} {
-    variable transistor_thd_periods
+    variable transistor_thd_clocks
+    variable transistor_thd_nodes
     set directory [environment SIGNOFF_DIR]
     cd $directory
 
-    set blocks [start_spice [write_deck benches/blocks.sp blocks.sp]]
-    set whole [start_spice [write_deck benches/thd.sp thd.sp]]
-    finish_all [list $blocks $whole]
+    set blocks [write_deck benches/blocks.sp blocks.sp]
+    run_spice $blocks
 
-    set model [model_thd [compile_model] [write_parameters [lindex $blocks 1]]]
-    set transistors [thd::record_db [file join $directory thd.dat] v(out) 1000.0 {*}$transistor_thd_periods]
-    return [list thd_db $model transistor_thd_db $transistors]
+    set deck [write_deck benches/thd.sp thd.sp]
+    if {[info exists ::env(SIGNOFF_DIRECT)]} {
+        set direct $::env(SIGNOFF_DIRECT)
+        if {$direct ni {0 1 0.0 1.0}} {
+            error "direct must be 0 or 1, not $direct"
+        }
+        set text [read_text $deck]
+        if {![regsub {(?n)^\.param\s+direct\s*=.*$} $text ".param direct=$direct" text]} {
+            error "benches/thd.sp has no .param direct"
+        }
+        set channel [open $deck w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    run_spice $deck
+
+    set model [model_thd [compile_model] [write_parameters [file rootname $blocks].log]]
+
+    set record [tonefit::read [file join $directory thd.dat]]
+    set window [tonefit::ready_window $record [environment SIGNOFF_VDD] [tonefit::edge_frequency] $transistor_thd_clocks]
+    set times [tonefit::column $record time]
+    set figures [list thd_db $model window_start_ms [expr {[lindex $window 0] * 1e3}]]
+    foreach {label name} $transistor_thd_nodes {
+        set levels [thd::harmonics $times [tonefit::column $record $name] 1000.0 {*}$window]
+        if {$label eq "out"} {
+            lappend figures transistor_thd_db [thd::total $levels]
+        } else {
+            lappend figures ${label}_thd_db [thd::total $levels]
+        }
+        set harmonic 2
+        foreach level $levels {
+            lappend figures ${label}_h${harmonic}_db $level
+            incr harmonic
+        }
+    }
+    return $figures
 }
 
 # command line
@@ -227,7 +268,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         switch -- [lindex $argv 0] {
             "" { set figures [bench::response] }
             thd { set figures [bench::distortion] }
-            default { error "usage: tclsh response_bench.tcl ?thd?" }
+            fit { set figures [dict remove [bench::fit_record] window] }
+            default { error "usage: tclsh response_bench.tcl ?thd|fit?" }
         }
     } message]} {
         puts stderr "response: $message"

@@ -32,11 +32,11 @@ proc main {} {
     set record [tonefit::run_record supply.dat]
     set times [tonefit::column $record time]
     set signals [list [tonefit::column $record v(vdd)] [tonefit::column $record v(out)]]
+    set window [tonefit::ready_window $record [tonefit::supply_voltage] $edge 100]
 
     if {[folded]} {
         set ripple [expr {25.0 * $edge - 0.5 * $edge}]
-        lassign [tonefit::fit $times $signals [list $ripple [expr {0.5 * $edge}]] \
-            {*}[tonefit::window $edge]] supply output
+        lassign [tonefit::fit $times $signals [list $ripple [expr {0.5 * $edge}]] {*}$window] supply output
         set in [lindex [dict get $supply amplitude] 0]
         set out [lindex [dict get $output amplitude] 1]
         if {$in <= 0.0 || $out <= 0.0} {
@@ -46,7 +46,7 @@ proc main {} {
     }
 
     set ripple [ripple_frequency $edge]
-    lassign [tonefit::fit $times $signals [list $ripple] {*}[tonefit::window $edge]] supply output
+    lassign [tonefit::fit $times $signals [list $ripple] {*}$window] supply output
     return [list rejection_db [expr {-[tonefit::gain_db $supply $output 0]}]]
 }
 

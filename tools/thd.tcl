@@ -4,11 +4,11 @@ source [file join [file dirname [info script]] tonefit.tcl]
 
 namespace eval thd {}
 
-# THD in dB of signal over whole periods of fundamental from t0 to t1: the
-# root sum of harmonics 2 to last over the fundamental, each from a joint fit
-# with DC. Harmonics at or above a quarter of rate, when given, are left
-# out, because the fit needs four samples a period.
-proc thd::db {times signal fundamental t0 t1 {last 5} {rate 0}} {
+# Harmonics 2 to last of signal over whole periods of fundamental from t0 to
+# t1, each in dB below the fundamental, from a joint fit with DC. Harmonics at
+# or above a quarter of rate, when given, are left out, because the fit needs
+# four samples a period.
+proc thd::harmonics {times signal fundamental t0 t1 {last 5} {rate 0}} {
     if {![string is double -strict $fundamental] || $fundamental <= 0.0} {
         error "not a fundamental frequency: $fundamental"
     }
@@ -35,14 +35,30 @@ proc thd::db {times signal fundamental t0 t1 {last 5} {rate 0}} {
     if {$tone <= 1e-9} {
         error "no tone at $fundamental Hz"
     }
-    set sum 0.0
-    foreach amplitude [lrange $amplitudes 1 end] {
-        set sum [expr {$sum + $amplitude * $amplitude}]
-    }
 
     # A distortion-free tone fits harmonics at rounding level; report that floor.
-    set ratio [expr {max(sqrt($sum) / $tone, 1e-15)}]
-    return [expr {20.0 * log10($ratio)}]
+    return [lmap amplitude [lrange $amplitudes 1 end] {
+        expr {20.0 * log10(max($amplitude / $tone, 1e-15))}
+    }]
+}
+
+# THD in dB: the root sum of the harmonics above over the fundamental
+proc thd::db {times signal fundamental t0 t1 {last 5} {rate 0}} {
+    return [total [harmonics $times $signal $fundamental $t0 $t1 $last $rate]]
+}
+
+proc thd::total {levels} {
+    if {[llength $levels] == 0} {
+        error "no harmonics to sum"
+    }
+    set sum 0.0
+    foreach level $levels {
+        if {![string is double -strict $level]} {
+            error "not a level in dB: $level"
+        }
+        set sum [expr {$sum + 10.0 ** ($level / 10.0)}]
+    }
+    return [expr {10.0 * log10(max($sum, 1e-30))}]
 }
 
 # THD of column name of the record at path, over periods first to last of

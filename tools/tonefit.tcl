@@ -267,6 +267,37 @@ proc tonefit::run_record {name} {
     return [read [file join $::env(SIGNOFF_DIR) $name]]
 }
 
+# Fit window of the given clocks from the first sample where v(ready) is above
+# half the supply; fc = 25 fe on both ranges
+proc tonefit::ready_window {record vdd edge clocks} {
+    set threshold [expr {$vdd / 2.0}]
+    set times [column $record time]
+    set start ""
+    foreach time $times level [column $record v(ready)] {
+        if {$level > $threshold} {
+            set start $time
+            break
+        }
+    }
+    if {$start eq ""} {
+        error "ready never rises"
+    }
+    set clock [expr {25.0 * $edge}]
+    set stop [expr {$start + $clocks / $clock}]
+    if {$stop > [lindex $times end]} {
+        error [format "the run ends %.1f clocks before the end of the window" \
+            [expr {($stop - [lindex $times end]) * $clock}]]
+    }
+    return [list $start $stop]
+}
+
+proc tonefit::supply_voltage {} {
+    if {![info exists ::env(SIGNOFF_VDD)] || ![is_number $::env(SIGNOFF_VDD)]} {
+        error "SIGNOFF_VDD is not set"
+    }
+    return $::env(SIGNOFF_VDD)
+}
+
 # Fit window from clock first to clock last; fc = 25 fe on both ranges
 proc tonefit::window {edge {first 100} {last 200}} {
     set clock [expr {25.0 * $edge}]
