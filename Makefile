@@ -77,7 +77,7 @@ crossings: $(CROSSING_RUNS)
 	@cat runs/crossings.txt
 
 # one bench at one crossing corner and range; a missed figure is recorded, not fatal
-build/crossings/%.txt: cells layout
+build/crossings/%.txt: | cells layout
 	@mkdir -p build/crossings
 	@set -- $(subst ., ,$*); \
 	signoff sim runs/crossings.toml $$1 --corner $$2 --at range=$$3 --out build/crossings/$* 2>&1 | grep -v '^Not a sign-off' > $@.part; \

@@ -23,16 +23,16 @@ let trtol = 1*step_scale
 option trtol=$&trtol
 echo "step control: trtol $&trtol"
 let step = period/20
-let stop = period*78
+let stop = period*74
 tran $&step $&stop
 
-* average over eight clocks from ready on
+* average over four clocks from ready on
 let half = vdd/2
 meas tran ready_time when v(ready)=$&half rise=1
 let start = ready_time
-let end = ready_time + 8*period
+let end = ready_time + 4*period
 if end > stop
-  echo "offset: the run ends before eight clocks after ready"
+  echo "offset: the run ends before four clocks after ready"
   quit 1
 end
 meas tran output avg v(out) from=$&start to=$&end

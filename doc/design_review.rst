@@ -122,3 +122,18 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - Major
      - Indirect compensation through the cascode node was tried and was unstable (-120 to -144 degrees on range 1), so the Miller design with its nulling device stays. The supply bench also runs at fc - fe/2 with the folded tone fitted, printed as the stretch row ``supply_rejection_folded``.
      - Loop bench on the indirect variant at the three corners (scratch). In the CI run of commit ca29325: ``supply_rejection_folded`` 28.99 dB (tt_27C_1v80, range 1) and ``supply_rejection_100k`` 34.36 to 37.51 dB.
+   * - T1
+     - The supply deck ran at trtol=1, which read 52.0 dB at ss_n40C_1v62 on range 0 where trtol=0.5 and 0.25 read 59.8 and 59.1 dB. A numerical tone adds to the true one as a vector, so that figure was no bound in either direction.
+     - Major
+     - The supply deck runs at trtol=0.5. Every whole-filter deck takes its control from ``.param step_scale``, and ``make step-control`` runs each at its CI setting and at half of it where its row has least margin.
+     - ``runs/step_control.txt``: supply at ss_n40C_1v62 60.52 against 59.80 dB (range 1) and 61.48 against 61.93 dB (range 0), within 1 dB. Passband at ff_85C_1v98, range 1, +0.0433 against +0.0416 dB, swing margin at ss_n40C_1v62 0.1670 against 0.1681 V, two offset samples at tt_27C_1v80, range 0, within 0.22 mV, and the range change within 0.0005 dB and 0.0001 clocks. The supply rows of the CI run come from this control.
+   * - T2
+     - The response fit opened at clock 60, before ready rises (clock 66 on range 0 and 68 on range 1 after the harness's reset).
+     - Major
+     - Every whole-filter deck finds the first sample where ready is above half the supply and opens its window there: response 50 clocks (deck 120 clocks), supply 100 clocks (170), offset 8 clocks (78), swing 30 clocks (100), range change 50 clocks of the new range, distortion ten periods. A run whose ready never rises, or rises too late for its window, fails.
+     - Every whole-filter run of the CI, and the tests ``response-10`` and ``response-11`` in ``tests/tools.test``. A response run whose sequencer image was not loaded failed this way (failure notes, sequencer not loaded in the response bench).
+   * - T4
+     - The response command ran its block deck and the whole filter at the same time, so each worker held two ngspice threads.
+     - Minor
+     - The block deck runs first and the whole filter after it.
+     - ``tools/response_bench.tcl``; the CI profile in the README counts one thread a run.

@@ -136,7 +136,7 @@ Extracted cells at three times their schematics' cost
    Magic writes every finger of a drawn device as its own device, so the extracted op-amp had 89 devices against 23 in its schematic, op-amp 3 had 168 and the bias 127. Two offset samples at tt_27C_1v80 on range 1 took 145 s each with that extraction against 55 s with the schematics. ``tools/merge_fingers.tcl`` now merges the fingers of each drawn device that share model, gate, bulk, length, finger width and diffusion nets into one device of summed width with ``nf`` set to the count and the junction areas summed, and keeps every extracted capacitor (23, 23 and 35 devices). The filter configuration simulates that netlist under each cell's ``extracted`` key. An instance ``m=`` was not used, because it leaves one mismatch draw at a single finger's size. On one response run at tt_27C_1v80, range 1, the merged netlist read a gain error of +0.0181 dB against +0.0190 dB, 37.631 dB against 37.643 dB of attenuation, the same 0.2156 mW and a model error of 0.0039 against 0.0030 dB, all within a tenth of each row's margin, for 135 s of CPU against 457 s.
 
 Step control of the whole-filter decks, third pass
-   With the op-amps and bias merged and every window opening after ready, one offset sample (tt_27C_1v80, range 1, seed 1) read -0.6382 mV at trtol=2 and trtol=1, -0.6350 mV at 0.5 and -0.6324 mV at 0.25, so the offset deck stays at trtol=1. A maximum step of a tenth of a clock instead of a twentieth and Gear integration gave the same figure within 0.0004 mV and saved no time (78 and 103 s against 74 s), because most of the 260 time points a clock sit on the clock generator's edges. The supply deck was not converged at trtol=1: at ss_n40C_1v62 it read 52.5 dB on range 0 and 58.5 dB on range 1, against 61.5 and 60.5 dB at trtol=0.5 and 61.9 and 59.8 dB at trtol=0.25. The supply deck therefore runs at trtol=0.5, which agrees with half of it within 0.7 dB, for about 30% more CPU time. Fitting the same records over one period of the ripple (50 clocks) instead of two moved the figure by up to 4.9 dB, so the fit keeps two periods. All runs were ``signoff sim`` at the corner named, and ``make step-control`` records the pairs in ``runs/step_control.txt``.
+   With the op-amps and bias merged and every window opening after ready, one offset sample (tt_27C_1v80, range 1, seed 1) read -0.6382 mV at trtol=2 and trtol=1, -0.6350 mV at 0.5 and -0.6324 mV at 0.25, so the offset deck stays at trtol=1. A maximum step of a tenth of a clock instead of a twentieth and Gear integration gave the same figure within 0.0004 mV and saved no time (78 and 103 s against 74 s), because most of the 260 time points a clock sit on the clock generator's edges. The supply deck was not converged at trtol=1: at ss_n40C_1v62 it read 52.5 dB on range 0 and 58.5 dB on range 1, against 61.5 and 60.5 dB at trtol=0.5 and 61.9 and 59.8 dB at trtol=0.25. The supply deck therefore runs at trtol=0.5, which agrees with half of it within 0.7 dB, for about 30% more CPU time. Fitting the same records over one period of the ripple (50 clocks) instead of two moved the figure by up to 4.9 dB, so the fit keeps two periods. The KLU solver read the same response (+0.0433 dB, 36.73 dB at ff_85C_1v98, range 1) and a swing margin 0.0022 V wider, but moved the supply figure by 0.97 dB (59.5 against 60.5 dB at ss_n40C_1v62, range 1) and saved no time on any of the three decks, so only the offset deck keeps it. One offset sample (tt_27C_1v80, range 0) read 0.61, 0.74 and 0.82 mV averaged over eight, four and two clocks from ready on, so the offset deck averages four clocks and stops at 74 clocks. All runs were ``signoff sim`` at the corner named, and ``make step-control`` records the pairs in ``runs/step_control.txt``.
 
 Sequencer not loaded in the response bench
    When the co-simulated sequencer moved into its own include file, the response command copied the harness into its run folder without resolving that file's ``$ROOT``. ngspice then runs ``d_cosim`` with no Icarus image and only warns, so ready never rose. Every whole-filter deck now opens its window where ready rises, so the run failed (measure ``ready_time`` out of interval) instead of reading a filter whose range lines were never driven. The response command now resolves nested includes.

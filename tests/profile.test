@@ -32,6 +32,7 @@ test profile-1 {seconds, runs and the longest run of each bench} -body {
 test profile-2 {a link is not a run's file} -body {
     set top [file join $scratch link]
     make_run [file join $top spec response tt] 2000 2050
+    make_run [file join $top cells opamp] 1000 3000
     file link -symbolic [file join $top spec response tt image] [file join $scratch one spec offset sample_1 run.sp]
     string match {*spec/response * 1 * 50 *} [profile::table $top]
 } -result 1

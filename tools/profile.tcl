@@ -1,8 +1,8 @@
 # Run times of a sign-off run, from the files of each simulation's run folder
 #
-# Every simulation runs alone on one thread in its own folder, from its deck
-# (written first) to its log (written last), so the span of the folder's file
-# times is that run's time on its core.
+# Every simulation runs alone on one thread in its own folder, from its deck or
+# command line (written first) to its log (written last), so the span of the
+# folder's file times is that run's time on its core.
 
 namespace eval profile {}
 
@@ -21,16 +21,16 @@ proc profile::span {directory} {
     return [list [lindex $times 0] [lindex $times end]]
 }
 
-# run folders: those that hold a deck and a log
+# run folders: spec/BENCH/RUN, each holding a log
 proc profile::runs {top} {
     set found {}
     set pending [list $top]
     while {[llength $pending] > 0} {
         set pending [lassign $pending directory]
-        set decks [glob -nocomplain -type f -directory $directory *.sp]
-        set logs [glob -nocomplain -type f -directory $directory *.log]
-        if {[llength $decks] > 0 && [llength $logs] > 0} {
+        if {[file tail [file dirname [file dirname $directory]]] eq "spec"
+                && [llength [glob -nocomplain -type f -directory $directory *.log]] > 0} {
             lappend found $directory
+            continue
         }
         lappend pending {*}[glob -nocomplain -type d -directory $directory *]
     }
@@ -63,15 +63,15 @@ proc profile::table {top} {
             set last $stop
         }
     }
-    set lines [list [format "%-28s %5s %9s  %s" group runs seconds "longest run"]]
+    set lines [list [format "%-46s %5s %9s  %s" group runs seconds "longest run"]]
     set sum 0
     foreach name [lsort [dict keys $totals]] {
         lassign [dict get $longest $name] run seconds
-        lappend lines [format "%-28s %5d %9d  %s (%d s)" $name [llength [dict get $counts $name]] \
+        lappend lines [format "%-46s %5d %9d  %s (%d s)" $name [llength [dict get $counts $name]] \
             [dict get $totals $name] $run $seconds]
         incr sum [dict get $totals $name]
     }
-    lappend lines [format "%-28s %5d %9d  from the first deck to the last log: %d s" total \
+    lappend lines [format "%-46s %5d %9d  from the first deck to the last log: %d s" total \
         [llength $runs] $sum [expr {$last - $first}]]
     return [join $lines \n]
 }
