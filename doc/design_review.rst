@@ -130,7 +130,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
    * - T2
      - The response fit opened at clock 60, before ready rises (clock 66 on range 0 and 68 on range 1 after the harness's reset).
      - Major
-     - Every whole-filter deck finds the first sample where ready is above half the supply and opens its window there: response 50 clocks (deck 120 clocks), supply 100 clocks (170), offset 8 clocks (78), swing 30 clocks (100), range change 50 clocks of the new range, distortion ten periods. A run whose ready never rises, or rises too late for its window, fails.
+     - Every whole-filter deck finds the first sample where ready is above half the supply and opens its window there: response 50 clocks (deck 120 clocks), supply 100 clocks (170), offset 4 clocks (74), swing 30 clocks (100), range change 50 clocks of the new range, distortion ten periods. A run whose ready never rises, or rises too late for its window, fails.
      - Every whole-filter run of the CI, and the tests ``response-10`` and ``response-11`` in ``tests/tools.test``. A response run whose sequencer image was not loaded failed this way (failure notes, sequencer not loaded in the response bench).
    * - T4
      - The response command ran its block deck and the whole filter at the same time, so each worker held two ngspice threads.

@@ -93,13 +93,15 @@ Build the netlists and layouts and run the response bench at the typical corner,
 
     make cells layout && signoff sim signoff/filter.toml response --corner tt_27C_1v80
 
-The response bench is a command (`tools/response_bench.tcl`). At the corner and range of the run it simulates the op-amps and the prefilter alone (`benches/blocks.sp`), writes the model's parameter file from those figures and from the capacitor netlist, runs the model, and runs the whole filter (`benches/response.sp`) beside it. Its run folder keeps `model_params.txt` for later use.
+The response bench is a command (`tools/response_bench.tcl`). At the corner and range of the run it simulates the op-amps and the prefilter alone (`benches/blocks.sp`), writes the model's parameter file from those figures and from the capacitor netlist, then runs the whole filter (`benches/response.sp`) and the model, one after the other. Its run folder keeps `model_params.txt` for later use.
+
+`make layout` draws the cells and writes the netlists that the whole-filter benches simulate: `signoff extract` extracts each drawn cell, and `tools/merge_fingers.tcl` merges the parallel fingers of each device into one device of summed width, with `nf` set to the finger count. Each whole-filter deck measures when ready rises in its own run and opens its window there, and takes its step control from `.param step_scale` (1 in CI).
 
 Run the tests, then the whole sign-off of every configuration in `signoff/` (this is what CI runs, through `.ci/run`):
 
     make check
 
-Longer runs outside CI record their results under `runs/`: `make crossings` runs each block's shortest bench and the whole-filter response and supply benches at the crossing corners on both ranges, `make integrator` splits one integrator's supply rejection into its op-amp and bias paths, and `make thd` runs the 1 kHz distortion record on the transistors at tt_27C_1v80 beside the model's. `make plots` redraws the datasheet's curves from the recorded tables, and the targets `response-typical`, `supply-sweep`, `offset-samples` and `model-sweep` rerun those tables.
+Longer runs outside CI record their results under `runs/`: `make crossings` runs each block's shortest bench and the whole-filter response and supply benches at the crossing corners on both ranges, `make step-control` runs every whole-filter deck at its CI setting and at half of it where its row has least margin, `make range-change-gates` runs the range-change bench with the sequencer's gates at transistor level, `make range-change-down` runs the change from range 1 to range 0 at the three corners, `make integrator` splits one integrator's supply rejection into its op-amp and bias paths, and `make thd` runs the 1 kHz distortion record on the transistors at tt_27C_1v80 beside the model's. `make plots` redraws the datasheet's curves from the recorded tables, and the targets `response-typical`, `supply-sweep`, `offset-samples` and `model-sweep` rerun those tables.
 
 ## Simulating the filter in a system testbench
 
@@ -133,14 +135,14 @@ The model follows a range change that also moves the clock, because it measures 
 |---|---|
 | layout | Magic Tcl scripts of the drawn cells: `bias.tcl`, and `opamp.tcl` for both op-amps, which reads their sizes from the SPICE descriptions |
 | cells | leaf cells as SPICE descriptions (`*.cir`), the xschem schematics typed out from them by `schgen.tcl`, the capacitor array's generator `capgen.tcl`, and the top level `filter.spice` |
-| benches | ngspice decks (whole-filter benches, the op-amp loop, start-up and block benches, short characterisation benches, the range-change bench with the sequencer's gates) and the sequencer's Icarus testbenches under `logic/` with their command `logic.tcl` |
-| tools | Tcl measurements (the tone fit, THD, the ideal response, the discrete-time check of the ladder), the response bench's command, the model's parameter writer, the gate-netlist writer and `layout_png.py`, which draws the PNG of a layout |
+| benches | ngspice decks (whole-filter benches with their harness and the co-simulated sequencer, the op-amp loop, start-up and block benches, short characterisation benches, the range-change bench) and the sequencer's Icarus testbenches under `logic/` with their command `logic.tcl` |
+| tools | Tcl measurements (the tone fit, THD, the ideal response, the discrete-time check of the ladder), the response bench's command, the model's parameter writer, the gate-netlist writer, the finger merger of extracted netlists, the run-time profile of a sign-off run, and `layout_png.py`, which draws the PNG of a layout |
 | model | the real-number SystemVerilog model of the filter and its tone testbench |
 | rtl | the range sequencer |
 | flow | the OpenROAD flow of the sequencer on sky130hd, with its configuration and constraints |
 | tests | tcltest tests of the tools, with their inputs in `tests/cases`, and the planted faults as patches in `tests/faults` |
 | signoff | the locked limits, the configurations (`filter.toml` of kind models for the whole filter, `opamp.toml` of kind analog for the drawn cells) and the pending list |
-| runs | the configurations and recorded results of runs outside CI (`make crossings`, `make integrator`, `make thd`, and the datasheet's `make supply-sweep`, `make offset-samples`, `make response-typical`, `make model-sweep`) |
+| runs | the configurations and recorded results of runs outside CI (`make crossings`, `make step-control`, `make range-change-gates`, `make range-change-down`, `make integrator`, `make thd`, and the datasheet's `make supply-sweep`, `make offset-samples`, `make response-typical`, `make model-sweep`) |
 | doc | the datasheet with its curves, the design review table and the failure notes; `doc/plots` holds the gnuplot scripts of the curves |
 
 The schematics in `cells/*.sch` are generated: edit the `.cir` description and run `make update-schematics`. CI checks that the committed schematics and capacitor array equal what the generators give.
