@@ -26,10 +26,14 @@ rdirect direct_source xfilter.vin {direct > 0.5 ? 1 : 1e12}
 set num_threads=1
 
 * step control, converged against half of it (runs/thd.txt)
-let trtol = 0.5*step_scale
+* Harmonics near -75 dBc are tens of microvolts on a 0.9 V node, so reltol
+* is tightened with trtol; at the default reltol they move by 4 to 6 dB.
+let reltol = 1e-4*step_scale
+let trtol = 0.125*step_scale
+option reltol=$&reltol
 option trtol=$&trtol
 let step = period/20
-let stop = period*600
+let stop = period*640
 tran $&step $&stop
 linearize v(in) v(xfilter.vin) v(xfilter.o1) v(xfilter.o2) v(out) v(ready)
 set wr_singlescale

@@ -133,7 +133,7 @@ Supply figure moved by the co-simulated sequencer
    With the sequencer in the whole-filter decks the supply bench read 52.0 dB at ss_n40C_1v62 on range 0 and 57.9 dB on range 1 (trtol=1), where the same circuit with the range lines from two inverters had read 49.1 and 51.6 dB, and 62.4 dB against 52.5 dB at tt_27C_1v80 on range 1. The kit buffers and the inverters drive the range lines to the same rails, so the change is numerical. A scratch deck with the range lines from kit gates and no co-simulation read 54.7 dB at ss_n40C_1v62 on range 0, and the co-simulated deck at trtol=0.5 read 59.8 dB there (66.6 dB at tt_27C_1v80 on range 1). At trtol=0.25 the co-simulated deck read 59.1 dB there, within 0.7 dB of trtol=0.5, so the figure converges near 59 dB at ss_n40C_1v62 on range 0 and trtol=1 reads it about 7 dB low. A numerical tone adds to the true one as a vector, so a figure at trtol=1 is no bound in either direction. The supply deck now runs at trtol=0.5 (third pass below). All runs were ``signoff sim`` on scratch copies, with the drawn op-amps and bias extracted.
 
 Extracted cells at three times their schematics' cost
-   Magic writes every finger of a drawn device as its own device, so the extracted op-amp had 89 devices against 23 in its schematic, op-amp 3 had 168 and the bias 127. Two offset samples at tt_27C_1v80 on range 1 took 145 s each with that extraction against 55 s with the schematics. ``tools/merge_fingers.tcl`` now merges the fingers of each drawn device that share model, gate, bulk, length, finger width and diffusion nets into one device of summed width with ``nf`` set to the count and the junction areas summed, and keeps every extracted capacitor (23, 23 and 35 devices). The filter configuration simulates that netlist under each cell's ``extracted`` key. An instance ``m=`` was not used, because it leaves one mismatch draw at a single finger's size. On one response run at tt_27C_1v80, range 1, the merged netlist read a gain error of +0.0181 dB against +0.0190 dB, 37.631 dB against 37.643 dB of attenuation, the same 0.2156 mW and a model error of 0.0039 against 0.0030 dB, all within a tenth of each row's margin, for 135 s of CPU against 457 s.
+   Magic writes every finger of a drawn device as its own device, so the extracted op-amp had 89 devices against 23 in its schematic, op-amp 3 had 168 and the bias 127. Two offset samples at tt_27C_1v80 on range 1 took 145 s each with that extraction against 55 s with the schematics. ``tools/merge_fingers.tcl`` now merges the fingers of each drawn device that share model, gate, bulk, length, finger width and diffusion nets into one device of summed width with ``nf`` set to the count and the junction areas summed, and keeps every extracted capacitor (23, 23 and 35 devices). The filter configuration simulates that netlist under each cell's ``extracted`` key. An instance ``m=`` was not used, because it leaves one mismatch draw at a single finger's size. On one response run at tt_27C_1v80, range 1, the merged netlist read a gain error of +0.0181 dB against +0.0190 dB, 37.631 dB against 37.643 dB of attenuation, the same 0.2156 mW and a model error of 0.0039 against 0.0030 dB, all within a tenth of each row's margin, for 135 s of CPU against 457 s. The loop bench at the crossing corner ss_n40C_1v62 with low passives, range 1, reads 55.3 degrees on the merged op-amps against 56.4 degrees with every finger, which was not traced. The phase-margin rows keep Magic's own extraction in ``signoff/opamp.toml``.
 
 Step control of the whole-filter decks, third pass
    With the op-amps and bias merged and every window opening after ready, one offset sample (tt_27C_1v80, range 1, seed 1) read -0.6382 mV at trtol=2 and trtol=1, -0.6350 mV at 0.5 and -0.6324 mV at 0.25, so the offset deck stays at trtol=1. A maximum step of a tenth of a clock instead of a twentieth and Gear integration gave the same figure within 0.0004 mV and saved no time (78 and 103 s against 74 s), because most of the 260 time points a clock sit on the clock generator's edges. The supply deck was not converged at trtol=1: at ss_n40C_1v62 it read 52.5 dB on range 0 and 58.5 dB on range 1, against 61.5 and 60.5 dB at trtol=0.5 and 61.9 and 59.8 dB at trtol=0.25. The supply deck therefore runs at trtol=0.5, which agrees with half of it within 0.7 dB, for about 30% more CPU time. Fitting the same records over one period of the ripple (50 clocks) instead of two moved the figure by up to 4.9 dB, so the fit keeps two periods. The KLU solver read the same response (+0.0433 dB, 36.73 dB at ff_85C_1v98, range 1) and a swing margin 0.0022 V wider, but moved the supply figure by 0.97 dB (59.5 against 60.5 dB at ss_n40C_1v62, range 1) and saved no time on any of the three decks, so only the offset deck keeps it. One offset sample (tt_27C_1v80, range 0) read 0.61, 0.74 and 0.82 mV averaged over eight, four and two clocks from ready on, so the offset deck averages four clocks and stops at 74 clocks. All runs were ``signoff sim`` at the corner named, and ``make step-control`` records the pairs in ``runs/step_control.txt``.

@@ -12,7 +12,8 @@ namespace eval bench {
     # the periods that the distortion is taken over after the ladder settles
     variable thd_clocks 2250
     variable thd_periods {4 44}
-    # ten periods of the tone from the rise of ready
+    # ten periods of the tone, from one period after the rise of ready
+    variable transistor_thd_delay 50
     variable transistor_thd_clocks 500
     variable transistor_thd_nodes {vin v(xfilter.vin) o1 v(xfilter.o1) o2 v(xfilter.o2) out v(out)}
 }
@@ -216,6 +217,7 @@ proc bench::response {} {
 # the model's at the same corner. The deck's diagnostic switch (direct) takes
 # the value of --at where given, as write_deck does for step_scale.
 proc bench::distortion {} {
+    variable transistor_thd_delay
     variable transistor_thd_clocks
     variable transistor_thd_nodes
     set directory [environment SIGNOFF_DIR]
@@ -242,10 +244,15 @@ proc bench::distortion {} {
 
     set model [model_thd [compile_model] [write_parameters [file rootname $blocks].log]]
 
+    # The slowest ladder mode rings near the second harmonic and is still tens
+    # of microvolts when ready rises, so the window opens one period later.
+    set edge [tonefit::edge_frequency]
     set record [tonefit::read [file join $directory thd.dat]]
-    set window [tonefit::ready_window $record [environment SIGNOFF_VDD] [tonefit::edge_frequency] $transistor_thd_clocks]
+    lassign [tonefit::ready_window $record [environment SIGNOFF_VDD] $edge \
+        [expr {$transistor_thd_delay + $transistor_thd_clocks}]] ready stop
+    set window [list [expr {$ready + $transistor_thd_delay / (25.0 * $edge)}] $stop]
     set times [tonefit::column $record time]
-    set figures [list thd_db $model window_start_ms [expr {[lindex $window 0] * 1e3}]]
+    set figures [list thd_db $model ready_ms [expr {$ready * 1e3}]]
     foreach {label name} $transistor_thd_nodes {
         set levels [thd::harmonics $times [tonefit::column $record $name] 1000.0 {*}$window]
         if {$label eq "out"} {

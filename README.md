@@ -64,7 +64,7 @@ The op-amps and the bias are drawn in Magic and every bench below simulates thei
 
 "filter" is the whole filter in ngspice with the op-amps and bias extracted and the switches, clock generator, prefilter and capacitor array as schematics; signoff labels these rows "on the schematic" because those four cells have no layout. "extracted" is a drawn cell alone after extraction.
 
-The supply figures come from the supply deck at `trtol=1`. With the co-simulated sequencer that setting is not converged: at ss_n40C_1v62 on range 0 it reads 52.0 dB, where trtol=0.5 and 0.25 read 59.8 and 59.1 dB (scratch runs). Every tighter setting has read more rejection, so the CI figures are low bounds. The deck keeps trtol=1 for CI time, and the pending list carries the open step control (failure notes, supply figure moved by the co-simulated sequencer). Before the sequencer, with the range lines from two inverters, the same circuit read 49.1 dB there.
+The supply deck runs at `trtol=0.5`, where it agrees with half of that setting within 1 dB at the row's least margin (`make step-control`, `runs/step_control.txt`: 60.52 against 59.80 dB at ss_n40C_1v62 on range 1, 61.48 against 61.93 dB on range 0). At `trtol=1` the same deck read 52.5 and 58.5 dB there, and a numerical tone of that kind adds to the true one as a vector, so an unconverged figure is no bound either way. The other whole-filter decks keep `trtol=1`, which agrees with half of it within a tenth of each row's margin (the same file: passband +0.0433 against +0.0416 dB at ff_85C_1v98, range 1, offset samples within 0.25 mV, swing margin within 0.0011 V, range change within 0.0005 dB).
 
 The model's THD is far below the transistors'. At tt_27C_1v80 on range 0, `make thd` reads −134.8 dB on the model and −73.5 dB on the transistors (`runs/thd.txt`), because the model's only nonlinearity is the op-amps' DC transfer. Both meet the stretch row. The capacitor-ratio fault (the coupling capacitor one unit short) takes the transistors' attenuation to about 29 dB and fails the stopband row, and the model's attenuation moves with it (the CI fault run reads 28.70 to 29.25 dB on the transistors and 29.66 to 30.03 dB on the model over the three corners and both ranges, against 37.15 dB and more and 36.47 dB and more without it) while model_agreement stays met, because the model reads the same slipped ratios.
 
@@ -77,13 +77,13 @@ The drawn cells pass DRC (KLayout and Magic) and LVS in `signoff run signoff/opa
 | opamp | 7441 um² | `doc/opamp_layout.png` |
 | opamp3 | 11324 um² | `doc/opamp3_layout.png` |
 
-The op-amps place their n row under one routing channel with the p row above it, so that each net runs only between its own devices (o1 23 and 39 fF, out 79 and 143 fF including the leads of Cc). The extracted phase margin is 62.1 degrees or more at the three corners, and 56.4 degrees at the crossing corner ss_n40C_1v62 with low passives, range 1 (`runs/crossings.txt`).
+The op-amps place their n row under one routing channel with the p row above it, so that each net runs only between its own devices (o1 23 and 39 fF, out 79 and 143 fF including the leads of Cc). The extracted phase margin is 62.1 degrees or more at the three corners (`signoff/opamp.toml`, every finger as Magic extracts it). At the crossing corner ss_n40C_1v62 with low passives, range 1, the loop bench read 56.4 degrees on that extraction and reads 55.3 degrees on the merged netlist (`runs/crossings.txt`), which the whole-filter benches simulate.
 
-At the four crossing corners on both ranges (`make crossings`, `runs/crossings.txt`, drawn cells extracted) the whole filter reads 37.0 to 38.3 dB of attenuation, gain errors of -0.030 to +0.057 dB and 52.4 to 61.5 dB of supply rejection, except 46.8 dB (range 0) and 45.6 dB (range 1) at ss_n40C_1v62 with low passives, which the pending list carries (range lines from two inverters, trtol=1). Start-up takes 13.8 us at most there.
+At the four crossing corners on both ranges (`make crossings`, `runs/crossings.txt`, op-amps and bias extracted and merged, sequencer co-simulated) the whole filter reads 36.73 to 38.00 dB of attenuation, gain errors of -0.033 to +0.058 dB and 50.5 to 69.4 dB of supply rejection. The crossing corner ss_n40C_1v62 with low passives reads 59.1 dB (range 0) and 52.6 dB (range 1), and 52.8 dB at half the step control on range 1. The least figure is 50.5 dB at ff_85C_1v98 with 1.62 V on range 0, where half the step control reads 51.6 dB, 1.1 dB apart, so that crossing corner is the one place where the supply deck's control has not been shown within 1 dB (scratch `signoff sim runs/crossings.toml supply --at step_scale=0.5`). The extracted phase margin there is 55.3 degrees or more (ss_n40C_1v62 with low passives, range 1) and start-up takes 14.0 us at most.
 
 The discrete-time check of the drawn capacitor ratios (`tools/ladder.tcl` on the built `capacitors` netlist, printed by every CI run) gives −0.078 dB at 0.5 fe and 35.95 dB of attenuation at 2.7904 fe, both relative to DC, with o1 and o2 peaking at 1.109 times the output from DC to 2 fe.
 
-The crossing runs predate the sequencer and were not repeated with it. `signoff/pending` lists every row not met, with its reason. The datasheet (`doc/datasheet.rst`) gives the characteristics and typical curves.
+`signoff/pending` lists every row not met, with its reason. The datasheet (`doc/datasheet.rst`) gives the characteristics and typical curves.
 
 ## Running it
 
