@@ -14,7 +14,7 @@ Features
 - On-chip RC prefilter at 8 fe, on res_high_po and MIM capacitors
 - 1 Vpp input and output around the analog ground, from DC to 2 fe
 - 0.216 mW on the high range at 1.8 V and 27 C
-- Cascoded op-amp inputs for supply rejection, 55 dB at 1.8 V and 27 C on the low range
+- Cascoded op-amp inputs for supply rejection, 59 dB at 1.8 V and 27 C on the low range
 - 1.62 to 1.98 V, -40 to 85 C, SKY130 1.8 V devices
 
 Block diagram
@@ -95,7 +95,7 @@ The input is the prefilter itself: a res_high_po string of 713 kOhm on range 0, 
 Electrical characteristics
 --------------------------
 
-Unless noted, every figure is taken at the three corners of the specification (tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98) on both ranges, with agnd at vdd/2 through 1 kOhm, the clock and input through 100 Ohm with 5 ns clock edges, and 2 pF on the output. Typ is the tt_27C_1v80 figure, and min and max are the extremes over the three corners. A dash means that the run named does not record that figure.
+Unless noted, every figure is taken at the three corners of the specification (tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98) on both ranges, with agnd at vdd/2 through 1 kOhm, the clock and input through 100 Ohm with 5 ns clock edges, and 2 pF on the output. Typ is the tt_27C_1v80 figure, and min and max are the extremes over the three corners. Where a row covers both ranges or all three op-amps, typ is the least favourable of them. A dash means that the run named does not record that figure.
 
 Each figure names its run and its level:
 
@@ -106,25 +106,37 @@ Each figure names its run and its level:
    * - Run
      - What was run
    * - CI
-     - ``signoff run signoff/filter.toml`` inside ``.ci/run`` in a clean clone of commit ef48d2b on 2026-12-25, with the sequencer's RTL co-simulated
+     - ``signoff run signoff/filter.toml`` inside ``.ci/run``, the CI run of commit 5175003 in a clean clone on 2026-12-25 with an empty HOME
    * - opamp
      - ``signoff run signoff/opamp.toml`` in the same CI run
    * - ladder
      - ``tools/ladder.tcl`` on the built ``capacitors`` netlist, the discrete-time response of the built capacitor ratios with ideal op-amps and switches
-   * - typical
-     - ``make response-typical`` (``runs/response_typical.txt``), the response bench at tt_27C_1v80
-   * - offset
-     - ``make offset-samples`` (``runs/offset_samples.txt``), before the sequencer
-   * - thd
-     - ``make thd`` (``runs/thd.txt``), 1 kHz at 0.5 Vpp on range 0 at tt_27C_1v80, transistors and model
    * - flow
      - the ``flow`` bench of the CI run, the kit's OpenROAD flow on the sequencer
+   * - gates
+     - ``make range-change-gates`` (``runs/range_change_gates.txt``), the range-change bench at tt_27C_1v80 with the sequencer's synthesised gates at transistor level
+   * - down
+     - ``make range-change-down`` (``runs/range_change_down.txt``), the range-change bench from range 1 to range 0 (clock 400 to 50 kHz) at the three corners
+   * - crossings
+     - ``make crossings`` (``runs/crossings.txt``), the block benches and the whole-filter response and supply benches at four corners outside the specification's three, on both ranges
+   * - step
+     - ``make step-control`` (``runs/step_control.txt``), each whole-filter bench at its CI step control and at half of it, at one corner and range
+   * - typical
+     - ``make response-typical`` (``runs/response_typical.txt``), the response bench at tt_27C_1v80, not rerun on this design
+   * - offset
+     - ``make offset-samples`` (``runs/offset_samples.txt``), before the sequencer, not rerun on this design
+   * - thd
+     - ``make thd`` (``runs/thd.txt``), 1 kHz at 0.5 Vpp on range 0 at tt_27C_1v80, transistors and model, not rerun on this design
    * - supply
-     - ``make supply-sweep`` (``runs/supply_sweep.txt``)
+     - ``make supply-sweep`` (``runs/supply_sweep.txt``) at trtol=1, not rerun on this design
    * - startup
-     - ``make doc/startup.png``, the start-up bench at tt_27C_1v80
+     - ``make doc/startup.png``, the start-up bench at tt_27C_1v80, not rerun on this design
 
-The CI, typical and supply runs simulate the filter with its range sequencer, whose RTL runs in Icarus and drives kit buffers at transistor level. The offset run predates the sequencer and drives the range lines from two inverters.
+The CI, down, crossings, step, typical and supply runs simulate the filter with its range sequencer, whose RTL runs in Icarus through ngspice's ``d_cosim`` and drives kit buffers at transistor level. The gates run puts the sequencer's gate netlist in place of the RTL, at reltol=1e-4 for the kit's flops. The offset run predates the sequencer and drives the range lines from two inverters.
+
+In the CI, gates, down, crossings and step runs each whole-filter bench finds when ready rises in its own run and opens its measurement window there. The window is 50 clocks for the response, 100 clocks for supply rejection, 4 clocks for the offset, 30 clocks for the swing and 50 clocks of the new range after a range change. The supply bench runs at trtol=0.5 and the others at trtol=1. In the step run, halving the step control moves every other figure by less than a tenth of its row's margin, and the supply rejection by less than 1 dB (see Supply rejection below).
+
+The typical, offset, thd, supply and startup records, and the model sweeps drawn from the typical record, date from commit 13e9413. They simulate every extracted finger as its own device, and their whole-filter benches read fixed windows counted from the start of the run, with the supply bench at trtol=1. The cells have not changed since, but these records were not rerun on this design. Their figures never enter the tables' min, typ and max.
 
 .. list-table::
    :header-rows: 1
@@ -134,17 +146,22 @@ The CI, typical and supply runs simulate the filter with its range sequencer, wh
      - Meaning
      - Runs
    * - filter
-     - Whole filter in ngspice. The op-amps and the bias are extracted from their layouts (C only), and the switches, clock generator, prefilter and capacitor array are schematics with estimated wire loads.
-     - CI, typical, offset, supply, thd
+     - Whole filter in ngspice. The op-amps and the bias are extracted from their layouts (C only), with the parallel fingers of each device merged into one device of summed width (nf set to the finger count) by ``tools/merge_fingers.tcl``. The switches, clock generator, prefilter and capacitor array are schematics with estimated wire loads.
+     - CI, gates, down, crossings, step
+   * - all fingers
+     - Whole filter as above, but with every extracted finger simulated as its own device, as Magic writes it
+     - typical, offset, supply, thd
    * - extracted
-     - Extracted op-amps and bias alone, under their integrating-phase loads
-     - CI, opamp, startup
+     - Extracted op-amps and bias alone, under their integrating-phase loads. The CI and crossings runs merge the fingers, and the opamp and startup runs keep every finger.
+     - CI, opamp, startup, crossings
    * - ratios
      - Capacitor ratios of the built array, no transistors
      - ladder
    * - model
      - Real-number SystemVerilog model in Icarus, on block runs of the same corner
      - CI, thd
+
+The crossing runs take the specification's process, temperature and supply limits in four combinations that its three corners leave out (ss_n40C_1v98, ff_85C_1v62, ss_n40C_1v62 with low resistors and capacitors, and ff_85C_1v98 with high ones). There the whole filter reads 36.71 to 38.00 dB of attenuation at 2.7904 fe, gain errors of -0.033 to +0.058 dB at 0.5 fe and 50.53 to 69.42 dB of supply rejection at 0.5 fe (crossings, filter). The least rejection is at ff_85C_1v62 on range 0, where a scratch run at half the step control (``signoff sim runs/crossings.toml supply --at step_scale=0.5``) read 51.61 dB, 1.08 dB away. The op-amps keep 55.3 degrees of phase margin or more (ss_n40C_1v62 with low passives, range 1), and the bias starts within 14.0 us (crossings, extracted). These corners are not rows of the specification.
 
 Response
 ~~~~~~~~
@@ -172,16 +189,16 @@ Response
    * - Gain at 0.5 fe, less the ideal (-0.194 dB)
      - 0.25 V peak, both ranges
      - -0.007
-     - +0.019
-     - +0.053
+     - +0.018
+     - +0.047
      - dB
      - ±0.5
      - CI, filter
    * - Attenuation at 2.7904 fe
      - 0.25 V peak, both ranges
-     - 37.15
-     - 37.56
-     - 38.13
+     - 36.73
+     - 37.29
+     - 37.85
      - dB
      - ≥ 33
      - CI, filter
@@ -203,8 +220,8 @@ Response
      - ladder, ratios
    * - Gain at 0.5 fe, model less transistors
      - both ranges
-     - -0.014
-     - +0.004
+     - -0.007
+     - +0.009
      - +0.014
      - dB
      - ±0.3
@@ -224,9 +241,9 @@ Response
      -
      - dB
      -
-     - thd, filter
+     - thd, all fingers
 
-The CI run reads +0.019 dB of gain error at tt_27C_1v80 on both ranges, and 37.56 dB (range 0) and 37.64 dB (range 1) of attenuation. Both ladder figures are gains from the input, and the built ratios give +0.084 dB at DC. The model's THD is far below the transistors', because its only nonlinearity is the op-amps' DC transfer. The transistors' distortion has not been traced, and the model's figure only bounds the op-amps' share.
+At tt_27C_1v80 the CI run reads +0.018 dB (range 0) and +0.015 dB (range 1) of gain error, and 37.29 dB and 37.31 dB of attenuation. The model reads +0.005 dB (range 0) and +0.009 dB (range 1) above the transistors there. Both ladder figures are gains from the input, and the built ratios give +0.084 dB at DC. The model's THD is far below the transistors' (thd record, not rerun on this design), because its only nonlinearity is the op-amps' DC transfer. The transistors' distortion has not been traced, and the model's figure only bounds the op-amps' share.
 
 Signal range and supply
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -255,15 +272,15 @@ Signal range and supply
      - 1 Vpp at 1.06 fe, both ranges
      - 0.167
      - 0.235
-     - 0.328
+     - 0.327
      - V
      - ≥ 0.1
      - CI, filter
    * - Power from vdd, range 1
      - fc = 400 kHz
-     - 0.138
+     - 0.143
      - 0.216
-     - 0.319
+     - 0.311
      - mW
      - ≤ 0.35 at tt
      - CI, filter
@@ -271,23 +288,23 @@ Signal range and supply
      - fc = 50 kHz
      - 0.020
      - 0.031
-     - 0.047
+     - 0.046
      - mW
      -
      - CI, filter
    * - Output offset, mean ± 3 sigma
      - 30 mismatch samples, range 1, tt_27C_1v80
-     - -10.6
-     - -0.44
-     - +9.7
+     - -9.3
+     - -0.53
+     - +8.3
      - mV
      - ±20
      - CI, filter
    * - Output offset, mean ± 3 sigma
      - 30 mismatch samples, range 0, tt_27C_1v80
-     - -11.9
-     - +0.04
-     - +11.9
+     - -10.9
+     - -0.67
+     - +9.5
      - mV
      - ±20
      - CI, filter
@@ -295,17 +312,17 @@ Signal range and supply
      - 10 us vdd ramp, and restart from zero current, both ranges
      -
      - 11.6
-     - 15.6
+     - 15.8
      - us
      - ≤ 20
-     - startup (typ), CI (max), extracted
+     - CI, extracted
 
-Typ start-up is the later of the two starts on range 0 (10.1 us on range 1), and typ offset is the mean of the 30 samples, whose sigma is 3.39 mV on range 1 and 3.96 mV on range 0. The offset run, before the sequencer, read -8.37 to +9.53 mV on range 1 with the same seeds. Power on range 0 is about a seventh of that on range 1. The ss_n40C_1v62 and ff_85C_1v98 power figures are not rows of the specification, which gives power at tt_27C_1v80 alone.
+Typ start-up is the later of the two starts on range 0 (10.1 us on range 1), and typ offset is the mean of the 30 samples, whose sigma is 2.93 mV on range 1 and 3.40 mV on range 0. The offset record, taken before the sequencer over the last ten of 60 clocks, read -8.37 to +9.53 mV on range 1 and was not rerun on this design. Power on range 0 is about a seventh of that on range 1. The ss_n40C_1v62 and ff_85C_1v98 power figures are not rows of the specification, which gives power at tt_27C_1v80 alone.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
-Rejection is the ratio of a 20 mV peak sine on vdd to the tone that it leaves at the output, with the input held at agnd and agnd free of ripple.
+Rejection is the ratio of a 20 mV peak sine on vdd to the tone that it leaves at the output, with the input held at agnd and agnd free of ripple. The CI run reads the output over 100 clocks from the moment ready rises.
 
 .. list-table::
    :header-rows: 1
@@ -321,38 +338,38 @@ Rejection is the ratio of a 20 mV peak sine on vdd to the tone that it leaves at
      - Run, level
    * - Rejection at 0.5 fe
      - range 0, ripple at 1 kHz
-     - 52.01
-     - 56.60
-     - 65.11
+     - 51.90
+     - 59.33
+     - 61.48
      - dB
      - ≥ 50
      - CI, filter
    * - Rejection at 0.5 fe
      - range 1, ripple at 8 kHz
-     - 57.90
-     - 62.38
-     - 62.66
+     - 57.24
+     - 73.04
+     - 73.04
      - dB
      - ≥ 50
      - CI, filter
    * - Rejection at 100 kHz
      - range 1
-     - 34.07
-     - 36.22
-     - 37.47
+     - 34.00
+     - 35.36
+     - 37.14
      - dB
      - ≥ 30
      - CI, filter
    * - Rejection of a ripple at fc - fe/2, read at fe/2
      - range 0 / range 1, tt_27C_1v80 only
      -
-     - 29.79 / 28.65
+     - 29.75 / 29.13
      -
      - dB
      - ≥ 50
      - CI, filter
 
-The least rejection is at ss_n40C_1v62 in the rows at 0.5 fe and 100 kHz. These figures come from the supply bench at trtol=1, which with the co-simulated sequencer reads the rejection low: at ss_n40C_1v62 on range 0, trtol=0.5 and 0.25 read 59.8 and 59.1 dB against 52.0 dB (scratch runs), so the table gives low bounds. A ripple just below the clock is sampled onto the passband, and there the rejection is only about 29 dB on both ranges. This is a limit of our own with no specification row behind it, and it stays open.
+The least rejection at 0.5 fe is at ff_85C_1v98 on both ranges, and at 100 kHz it is at ss_n40C_1v62. The supply bench runs at trtol=0.5, where the other whole-filter benches run at trtol=1. Halving it again moves the figure from 51.90 to 52.13 dB at ff_85C_1v98 on range 0, where the row has its least margin, from 60.52 to 59.80 dB at ss_n40C_1v62 on range 1 and from 61.48 to 61.93 dB on range 0 (step, filter), so the CI figures have converged to within 1 dB. A ripple just below the clock is sampled onto the passband, and there the rejection is only about 29 dB on both ranges. This is a limit of our own with no specification row behind it, and it stays open.
 
 Op-amps
 ~~~~~~~
@@ -370,31 +387,39 @@ Op-amps
      - Limit
      - Run, level
    * - Phase margin
-     - each op-amp under its integrating-phase load, both ranges
+     - each op-amp under its integrating-phase load, both ranges, every finger
      - 62.1
      - 64.3
      -
      - degrees
      - ≥ 55
-     - CI and opamp, extracted
+     - opamp, extracted
+   * - Phase margin
+     - each op-amp under its integrating-phase load, both ranges, fingers merged
+     - 62.3
+     - 64.3
+     -
+     - degrees
+     - ≥ 55
+     - CI, extracted
    * - Unity-gain bandwidth, range 0
      - each op-amp under its load
-     - 1.54
+     - 1.53
      - 2.02
      -
      - MHz
      - ≥ 0.5
-     - CI and opamp, extracted
+     - CI, extracted
    * - Unity-gain bandwidth, range 1
      - each op-amp under its load
-     - 9.88
+     - 10.0
      - 13.0
      -
      - MHz
      - ≥ 4
-     - CI and opamp, extracted
+     - CI, extracted
 
-The least phase margin is op-amp 3's at ff_85C_1v98 on range 1, and the least bandwidth is op-amp 2's at ss_n40C_1v62.
+The least phase margin is op-amp 3's at ff_85C_1v98 on range 1, and the least bandwidth is op-amp 2's at ss_n40C_1v62. The opamp run simulates Magic's own extraction with every finger, and the CI run the merged netlists that the whole-filter benches use. The two differ by 0.15 degrees at the least margin and by at most 1.14 degrees anywhere (op-amp 1 at ss_n40C_1v62 on range 1).
 
 Range sequencer
 ~~~~~~~~~~~~~~~
@@ -417,12 +442,21 @@ Range sequencer
      - CI (flow), routed
    * - Clocks from a range change to ready, 50 to 400 kHz
      - 65.4
-     - CI, filter with the sequencer as kit gates
+     - CI, filter
    * - Gain at 0.5 fe less the ideal, once ready is high
-     - +0.018 dB
-     - CI, filter with the sequencer as kit gates
+     - +0.017 dB
+     - CI, filter
+   * - The same two, sequencer as the kit's gates
+     - 65.40 and +0.018 dB
+     - gates, filter
+   * - Clocks from a range change to ready, 400 to 50 kHz, each corner
+     - 65.4
+     - down, filter
+   * - Gain at 0.5 fe less the ideal, once ready is high, 400 to 50 kHz
+     - -0.008 to +0.045 dB
+     - down, filter
 
-The sequencer holds 38 standard cells after the flow. The logic testbench drives it around the model through resets, range changes that move the clock both ways and pin glitches shorter than a clock, and checks that the output stays within 0.1 dB of the settled response whenever ready is high.
+The sequencer holds 38 standard cells after the flow. Clocks are counted in the new range, and the gain is read over one period of the 0.5 fe tone (50 clocks) from the moment ready rises. The range-change rows of the CI run simulate the sequencer's RTL like the other whole-filter benches, and the gates run shows that its gate netlist gives the same figures within 0.001 clocks and 0.001 dB. From range 1 to range 0, ready rises after 65.4 low-range clocks at every corner, and the gain error is -0.008 dB at ss_n40C_1v62, +0.018 dB at tt_27C_1v80 and +0.045 dB at ff_85C_1v98, within 0.003 dB of the response rows on range 0. The logic testbench drives it around the model through resets, range changes that move the clock both ways and pin glitches shorter than a clock, and checks that the output stays within 0.1 dB of the settled response whenever ready is high.
 
 Typical curves
 --------------
@@ -432,7 +466,7 @@ Frequency response
 
 .. image:: response.png
 
-The ideal response is the elliptic prototype times the prefilter pole at 8 fe. The solid lines are the discrete-time response of the built capacitor ratios (ladder), with the prefilter pole and the hold of the output added, drawn up to half the clock (ladder, ratios). Drawn by ``make doc/response.png`` from ``tools/elliptic.tcl`` and ``tools/ladder.tcl``. The points are the model's tone sweep at 0.25 V peak on the block figures of tt_27C_1v80 (``make model-sweep``, ``runs/model_response.txt``, model).
+The ideal response is the elliptic prototype times the prefilter pole at 8 fe. The solid lines are the discrete-time response of the built capacitor ratios (ladder), with the prefilter pole and the hold of the output added, drawn up to half the clock (ladder, ratios). Drawn by ``make doc/response.png`` from ``tools/elliptic.tcl`` and ``tools/ladder.tcl``. The points are the model's tone sweep at 0.25 V peak on the block figures of tt_27C_1v80 from the typical record (``make model-sweep``, ``runs/model_response.txt``, model). The sweep was not rerun on this design.
 
 .. image:: passband.png
 
@@ -443,9 +477,9 @@ Supply rejection
 
 .. image:: supply.png
 
-Rejection of a 20 mV peak ripple on vdd at tt_27C_1v80, one filter run per point (supply, filter). The dots are the specification's limits at 0.5 fe and at 100 kHz. The output is read at the ripple frequency over clocks 100 to 200, so the lowest point of each range (500 Hz and 4 kHz) is the lowest frequency with a whole period in that window.
+Rejection of a 20 mV peak ripple on vdd at tt_27C_1v80, one filter run per point (supply, all fingers). The dots are the specification's limits at 0.5 fe and at 100 kHz. The output is read at the ripple frequency over clocks 100 to 200, so the lowest point of each range (500 Hz and 4 kHz) is the lowest frequency with a whole period in that window.
 
-On range 0 the rejection has a dip at 0.5 fe (56.6 dB, against 65.5 dB at 500 Hz and 63.8 dB at 5 kHz), and on both ranges it falls above 2 fe, as the ripple that the second stages pass through Cc grows with f/UGB. Five points per range do not show where in the passband the rejection is least. Like the CI figures, these points come from the supply bench at trtol=1 and are low bounds. Near the clock a ripple is also sampled into the band. A ripple at 48 kHz on range 0 appears at 2 kHz, 25.4 dB below the ripple, and one at 384 kHz on range 1 at 16 kHz, 22.5 dB below (open markers, from the same records).
+The curve and the table below come from the supply record at trtol=1, which was not rerun on this design. At that setting the supply bench has not converged, and a numerical tone adds to the real one with either sign, so these points are neither low nor high bounds. At 0.5 fe they read 56.6 dB (range 0) and 62.4 dB (range 1), where the CI run reads 59.33 and 73.04 dB at trtol=0.5. The shape is still a guide. On both ranges the rejection falls above 2 fe, as the ripple that the second stages pass through Cc grows with f/UGB, and the record shows a dip at 0.5 fe on range 0 (against 65.5 dB at 500 Hz and 63.8 dB at 5 kHz) that may be numerical. Five points per range do not show where in the passband the rejection is least. Near the clock a ripple is also sampled into the band. A ripple at 48 kHz on range 0 appears at 2 kHz, 25.4 dB below the ripple, and one at 384 kHz on range 1 at 16 kHz, 22.5 dB below (open markers, from the same records).
 
 .. list-table::
    :header-rows: 1
@@ -501,21 +535,21 @@ Start-up
 
 .. image:: startup.png
 
-Bias line and op-amp supply currents while vdd ramps from 0 to 1.8 V in 10 us, at tt_27C_1v80 (startup, extracted). Every current is within 5% of its final value 11.6 us after the ramp starts on range 0 and 10.1 us on range 1. The bias lines are the sums of the three tail and the three sink currents. Op-amps 1 and 2 are the same cell on the same currents, so their curves lie on each other.
+Bias line and op-amp supply currents while vdd ramps from 0 to 1.8 V in 10 us, at tt_27C_1v80 (startup, extracted with every finger, not redrawn on this design). Every current is within 5% of its final value 11.6 us after the ramp starts on range 0 and 10.1 us on range 1, the same times that the CI run reads on the merged netlists. The bias lines are the sums of the three tail and the three sink currents. Op-amps 1 and 2 are the same cell on the same currents, so their curves lie on each other.
 
 Output offset
 ~~~~~~~~~~~~~
 
 .. image:: offset.png
 
-Output offset of 30 mismatch samples at tt_27C_1v80 on range 1 (offset, filter). The dashed lines are the mean ± 3 sigma that signoff reports for the run, -8.37 and +9.53 mV, against the specification's ±20 mV. This run predates the sequencer. The CI run, with the sequencer, reads -10.6 to +9.7 mV with the same seeds.
+Output offset of 30 mismatch samples at tt_27C_1v80 on range 1 (offset, all fingers). The dashed lines are the mean ± 3 sigma that signoff reports for the run, -8.37 and +9.53 mV, against the specification's ±20 mV. This record predates the sequencer, averages the last ten of 60 clocks, and was not rerun on this design. The CI run, with the sequencer and the merged netlists, averages four clocks from the moment ready rises and reads -9.3 to +8.3 mV.
 
 Distortion
 ~~~~~~~~~~
 
 .. image:: thd.png
 
-THD (harmonics 2 to 5) against input amplitude, a 1 kHz tone on range 0 through the model on the block figures of tt_27C_1v80 (``make model-sweep``, ``runs/model_thd.txt``, model), with the transistors' figure at 0.5 Vpp from ``make thd`` (filter). The model's distortion grows about 6 dB for each doubling of amplitude, as a second-order term would, and stays below -124 dB up to 1.2 Vpp. The transistors read -73.5 dB at 0.5 Vpp. That distortion does not come from the op-amps' DC transfer, and it has not been traced.
+THD (harmonics 2 to 5) against input amplitude, a 1 kHz tone on range 0 through the model on the block figures of tt_27C_1v80 (``make model-sweep``, ``runs/model_thd.txt``, model), with the transistors' figure at 0.5 Vpp from ``make thd`` (thd, all fingers). Neither record was rerun on this design. The model's distortion grows about 6 dB for each doubling of amplitude, as a second-order term would, and stays below -124 dB up to 1.2 Vpp. The transistors read -73.5 dB at 0.5 Vpp. That distortion does not come from the op-amps' DC transfer, and it has not been traced.
 
 Op-amp and bias
 ---------------

@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - 51 whole-filter transients and a sequencer at transistor level put CI near 70 minutes.
      - Major
      - 100 clocks of settling and a 100-clock window (110 clocks for offset). The sequencer runs in Icarus through ``d_cosim`` in every whole-filter bench and drives kit buffer cells at transistor level, and its gates run at transistor level only in the range-change bench.
-     - One response run at tt_27C_1v80 on range 1 took 72 s of CPU on one thread (0.36 s a clock) on an otherwise idle machine. The whole CI, with its 87 transistor runs (75 of them whole-filter transients), took 460 s of wall time on 8 cores (CI run of 2026-12-24). With the sequencer, one response transient at tt_27C_1v80 on range 1 took 390 s of CPU against 335 s with two inverters, and the range-change bench about 40 minutes. The CI run of commit ef48d2b took 7096 s in all, 5698 s of it for the filter's specification check, where the range-change bench started last. The finding stands in part: the aim of 30 minutes is not met (pending row ci_time).
+     - One response run at tt_27C_1v80 on range 1 took 72 s of CPU on one thread (0.36 s a clock) on an otherwise idle machine. The whole CI, with its 87 transistor runs (75 of them whole-filter transients), took 460 s of wall time on 8 cores (CI run of 2026-12-24). With the sequencer, one response transient at tt_27C_1v80 on range 1 took 390 s of CPU against 335 s with two inverters, and the range-change bench about 40 minutes. The CI run of commit ef48d2b took 7096 s in all, 5698 s of it for the filter's specification check, where the range-change bench started last. Since then the whole-filter benches simulate the op-amps and bias with their fingers merged, the range-change bench in CI co-simulates the sequencer, and the CI run of commit 5175003 took 1574 s on 8 cores (README, run times).
    * - R8
      - ready can be high for a clock or two after a range change, and a count sized from the ladder alone releases early after reset.
      - Minor
@@ -111,7 +111,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - A converged step control could take CI past 30 minutes.
      - Major
      - The offset deck runs 60 clocks and averages over the last ten. One sample read -3.49 mV at the default control and -3.16 mV at trtol=1, more than 0.2 mV apart, so it takes trtol=1 too.
-     - Open: trtol=2 and a shorter supply run do not reproduce the figures, so only the response deck was shortened (110 clocks) and the offset deck takes the KLU solver. CI still takes about an hour on 8 cores (README, run times), which the pending list carries.
+     - trtol=2 and a one-period supply window do not reproduce the figures. The merged extraction brought a whole-filter clock to about the schematics' cost, and the CI run of commit 5175003 took 1574 s on 8 cores with the supply deck at its converged control and every window after ready (README, run times).
    * - R18
      - The loop bench kept op-amp 2's unscaled load.
      - Minor
@@ -126,7 +126,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - The supply deck ran at trtol=1, which read 52.0 dB at ss_n40C_1v62 on range 0 where trtol=0.5 and 0.25 read 59.8 and 59.1 dB. A numerical tone adds to the true one as a vector, so that figure was no bound in either direction.
      - Major
      - The supply deck runs at trtol=0.5. Every whole-filter deck takes its control from ``.param step_scale``, and ``make step-control`` runs each at its CI setting and at half of it where its row has least margin.
-     - ``runs/step_control.txt``: supply at ss_n40C_1v62 60.52 against 59.80 dB (range 1) and 61.48 against 61.93 dB (range 0), within 1 dB. Passband at ff_85C_1v98, range 1, +0.0433 against +0.0416 dB, swing margin at ss_n40C_1v62 0.1670 against 0.1681 V, two offset samples at tt_27C_1v80, range 0, within 0.22 mV, and the range change within 0.0005 dB and 0.0001 clocks. The supply rows of the CI run come from this control.
+     - ``runs/step_control.txt``: supply 51.90 against 52.13 dB at ff_85C_1v98, range 0, where the row has least margin, and at ss_n40C_1v62 60.52 against 59.80 dB (range 1) and 61.48 against 61.93 dB (range 0), all within 1 dB. Passband at ff_85C_1v98, range 0, +0.0468 against +0.0476 dB, swing margin at ss_n40C_1v62 0.1670 against 0.1681 V, two offset samples at tt_27C_1v80, range 0, within 0.22 mV, and the range change within 0.0005 dB and 0.0001 clocks. The supply rows of the CI run of commit 5175003 come from this control (51.90 dB worst).
    * - T2
      - The response fit opened at clock 60, before ready rises (clock 66 on range 0 and 68 on range 1 after the harness's reset).
      - Major

@@ -40,7 +40,7 @@ Supply rejection on the cascoded design, attempt 3: longer MB and cascodes
    As attempt 2, with MB at L = 12 um and the cascodes at L = 1.25 um. At ss_n40C_1v62, range 1, M1 and MC1 now have 114 and 113 mV (5.7 and 5.6 Ut). The whole filter read 58.4 dB at ss_n40C_1v62, range 1, 59.3 dB at tt_27C_1v80, range 1, and 55.2 dB at ss_n40C_1v62, range 0, on schematic op-amps with the bias extracted. The schematic loop bench reads 61.0 degrees worst (op-amp 2, ff_85C_1v98, range 1), 63.5 degrees at tt_27C_1v80, UGB 14.2 to 16.4 MHz at tt and at least 62.9 dB of loop gain at fe/2 everywhere; start-up is 14.4 us worst and the systematic offset +0.06 to +0.25 mV. Adopted, and drawn with the denser op-amp layout (below). Drawn and extracted, with the Cc and MZ changes of the phase-margin entry below, the whole filter reads 49.1 dB at ss_n40C_1v62, range 0, 51.6 dB at ss_n40C_1v62, range 1, 55.1 and 52.5 dB at tt_27C_1v80, and 66.6 and 62.9 dB at ff_85C_1v98 (scratch ``signoff sim`` runs of the supply deck with trtol=1, op-amps and bias extracted). Before those two changes the drawn filter read 48.6, 53.5, 54.9, 54.5, 61.9 and 65.1 dB in the same order. Range 1 now holds the row at every corner, but ss_n40C_1v62 on range 0 fell from 51.2 to 49.1 dB. That is within the 2.5 dB of numerical spread found at ss_n40C_1v62, but it is recorded as read, and the row stays pending with that figure after three attempts on the cascoded design.
 
 Supply rejection at the crossing corner with low passives
-   ``make crossings`` on the final design reads 46.8 dB (range 0) and 45.6 dB (range 1) at ss_n40C_1v62 with low resistors and capacitors, against 49.1 and 51.6 dB at ss_n40C_1v62 with high ones. The other three crossing corners read 52.4 to 61.5 dB. The difference has not been traced. The crossing corners are not rows of the specification, so the figure stands on the pending list as the project's own.
+   ``make crossings`` on the final design reads 46.8 dB (range 0) and 45.6 dB (range 1) at ss_n40C_1v62 with low resistors and capacitors, against 49.1 and 51.6 dB at ss_n40C_1v62 with high ones. The other three crossing corners read 52.4 to 61.5 dB. The difference has not been traced. The crossing corners are not rows of the specification, so the figure stands on the pending list as the project's own. With the co-simulated sequencer, the merged op-amps and the supply deck at trtol=0.5, the same corner reads 59.1 dB (range 0) and 52.6 dB (range 1), and 52.8 dB on range 1 at half the control, so the earlier figures came from the unconverged control (trtol=1) and the two inverters on the range lines rather than from the circuit. It is no longer on the pending list.
 
 Cascode gate line stuck at zero
    The cascode gate is fed by a copy of the mirror, which conducts only when the cascodes do, so the line has a zero-current state of its own. A start device (MS3) now lifts it from the bias-driven sink line, controlled by a mirror copy (MS1) against a pull-down from the tail line (MS2), and goes idle once the mirror conducts. With MS3 removed, the start-up bench reads 1000 us on both starts at tt_27C_1v80, range 1, so a dead line reads as never started.
@@ -127,7 +127,7 @@ Model stopband below the transistors'
    The model reads 0.7 to 1.3 dB less attenuation at 2.7904 fe than the transistors at every corner, while its passband gain agrees within 0.015 dB. The model has no op-amp input capacitance and takes the prefilter capacitance from the measured pole. This has not been traced, because no row is set on the model's stopband.
 
 Flops racing at transistor level
-   The first range-change run read ready 90.9 clocks after the change instead of about 65. With ``trtol=1`` at the default ``reltol``, one time step could span a clock edge and a flop's output, so a direct flop-to-flop path of the kit's cells raced through. ``benches/range_change.sp`` takes ``reltol=1e-4``, which gave the same count at four step settings. That is why the bench costs about 34 minutes of CPU.
+   The first range-change run read ready 90.9 clocks after the change instead of about 65. With ``trtol=1`` at the default ``reltol``, one time step could span a clock edge and a flop's output, so a direct flop-to-flop path of the kit's cells raced through. The gate-level run (``runs/range_change.toml``, ``make range-change-gates``) takes ``reltol=1e-4``, which gave the same count at four step settings. It cost about 34 minutes of CPU with every finger of the drawn cells and 19 minutes with them merged, so CI runs the same bench with the co-simulated sequencer (164 s in the CI run), which reads within 0.001 clocks and 0.001 dB of it.
 
 Supply figure moved by the co-simulated sequencer
    With the sequencer in the whole-filter decks the supply bench read 52.0 dB at ss_n40C_1v62 on range 0 and 57.9 dB on range 1 (trtol=1), where the same circuit with the range lines from two inverters had read 49.1 and 51.6 dB, and 62.4 dB against 52.5 dB at tt_27C_1v80 on range 1. The kit buffers and the inverters drive the range lines to the same rails, so the change is numerical. A scratch deck with the range lines from kit gates and no co-simulation read 54.7 dB at ss_n40C_1v62 on range 0, and the co-simulated deck at trtol=0.5 read 59.8 dB there (66.6 dB at tt_27C_1v80 on range 1). At trtol=0.25 the co-simulated deck read 59.1 dB there, within 0.7 dB of trtol=0.5, so the figure converges near 59 dB at ss_n40C_1v62 on range 0 and trtol=1 reads it about 7 dB low. A numerical tone adds to the true one as a vector, so a figure at trtol=1 is no bound in either direction. The supply deck now runs at trtol=0.5 (third pass below). All runs were ``signoff sim`` on scratch copies, with the drawn op-amps and bias extracted.
@@ -136,7 +136,10 @@ Extracted cells at three times their schematics' cost
    Magic writes every finger of a drawn device as its own device, so the extracted op-amp had 89 devices against 23 in its schematic, op-amp 3 had 168 and the bias 127. Two offset samples at tt_27C_1v80 on range 1 took 145 s each with that extraction against 55 s with the schematics. ``tools/merge_fingers.tcl`` now merges the fingers of each drawn device that share model, gate, bulk, length, finger width and diffusion nets into one device of summed width with ``nf`` set to the count and the junction areas summed, and keeps every extracted capacitor (23, 23 and 35 devices). The filter configuration simulates that netlist under each cell's ``extracted`` key. An instance ``m=`` was not used, because it leaves one mismatch draw at a single finger's size. On one response run at tt_27C_1v80, range 1, the merged netlist read a gain error of +0.0181 dB against +0.0190 dB, 37.631 dB against 37.643 dB of attenuation, the same 0.2156 mW and a model error of 0.0039 against 0.0030 dB, all within a tenth of each row's margin, for 135 s of CPU against 457 s. The loop bench at the crossing corner ss_n40C_1v62 with low passives, range 1, reads 55.3 degrees on the merged op-amps against 56.4 degrees with every finger, which was not traced. The phase-margin rows keep Magic's own extraction in ``signoff/opamp.toml``.
 
 Step control of the whole-filter decks, third pass
-   With the op-amps and bias merged and every window opening after ready, one offset sample (tt_27C_1v80, range 1, seed 1) read -0.6382 mV at trtol=2 and trtol=1, -0.6350 mV at 0.5 and -0.6324 mV at 0.25, so the offset deck stays at trtol=1. A maximum step of a tenth of a clock instead of a twentieth and Gear integration gave the same figure within 0.0004 mV and saved no time (78 and 103 s against 74 s), because most of the 260 time points a clock sit on the clock generator's edges. The supply deck was not converged at trtol=1: at ss_n40C_1v62 it read 52.5 dB on range 0 and 58.5 dB on range 1, against 61.5 and 60.5 dB at trtol=0.5 and 61.9 and 59.8 dB at trtol=0.25. The supply deck therefore runs at trtol=0.5, which agrees with half of it within 0.7 dB, for about 30% more CPU time. Fitting the same records over one period of the ripple (50 clocks) instead of two moved the figure by up to 4.9 dB, so the fit keeps two periods. The KLU solver read the same response (+0.0433 dB, 36.73 dB at ff_85C_1v98, range 1) and a swing margin 0.0022 V wider, but moved the supply figure by 0.97 dB (59.5 against 60.5 dB at ss_n40C_1v62, range 1) and saved no time on any of the three decks, so only the offset deck keeps it. One offset sample (tt_27C_1v80, range 0) read 0.61, 0.74 and 0.82 mV averaged over eight, four and two clocks from ready on, so the offset deck averages four clocks and stops at 74 clocks. All runs were ``signoff sim`` at the corner named, and ``make step-control`` records the pairs in ``runs/step_control.txt``.
+   With the op-amps and bias merged and every window opening after ready, one offset sample (tt_27C_1v80, range 1, seed 1) read -0.6382 mV at trtol=2 and trtol=1, -0.6350 mV at 0.5 and -0.6324 mV at 0.25, so the offset deck stays at trtol=1. A maximum step of a tenth of a clock instead of a twentieth and Gear integration gave the same figure within 0.0004 mV and saved no time (78 and 103 s against 74 s), because most of the 260 time points a clock sit on the clock generator's edges. The supply deck was not converged at trtol=1: at ss_n40C_1v62 it read 52.5 dB on range 0 and 58.5 dB on range 1, against 61.5 and 60.5 dB at trtol=0.5 and 61.9 and 59.8 dB at trtol=0.25. The supply deck therefore runs at trtol=0.5, which agrees with half of it within 0.7 dB there. On the same loaded machine trtol=1 took 257 and 265 s and trtol=0.25 took 352 and 372 s for the two ranges. Fitting the same records over one period of the ripple (50 clocks) instead of two moved the figure by up to 4.9 dB, so the fit keeps two periods. The KLU solver read the same response (+0.0433 dB, 36.73 dB at ff_85C_1v98, range 1) and a swing margin 0.0022 V wider, but moved the supply figure by 0.97 dB (59.5 against 60.5 dB at ss_n40C_1v62, range 1) and saved no time on any of the three decks, so only the offset deck keeps it. One offset sample (tt_27C_1v80, range 0) read 0.61, 0.74 and 0.82 mV averaged over eight, four and two clocks from ready on, so the offset deck averages four clocks and stops at 74 clocks. All runs were ``signoff sim`` at the corner named, and ``make step-control`` records the pairs in ``runs/step_control.txt``.
+
+Supply control at a fast crossing corner
+   At ff_85C_1v62 on range 0, a crossing corner outside the specification's three, the supply deck read 50.53 dB at its CI setting and 51.61 dB at half of it, 1.08 dB apart (``make crossings`` and a scratch ``signoff sim runs/crossings.toml supply --at step_scale=0.5``). At ss_n40C_1v62 with low passives on range 1 the pair agrees within 0.19 dB (52.58 and 52.77 dB). Both figures meet 50 dB, and the corner is recorded rather than made a row.
 
 Sequencer not loaded in the response bench
    When the co-simulated sequencer moved into its own include file, the response command copied the harness into its run folder without resolving that file's ``$ROOT``. ngspice then runs ``d_cosim`` with no Icarus image and only warns, so ready never rose. Every whole-filter deck now opens its window where ready rises, so the run failed (measure ``ready_time`` out of interval) instead of reading a filter whose range lines were never driven. The response command now resolves nested includes.

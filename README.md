@@ -34,39 +34,39 @@ The range sequencer (`rtl/sequencer.sv`) passes range_pin through two flops on c
 
 ## Results
 
-The op-amps and the bias are drawn in Magic and every bench below simulates their extracted netlists (C-only extraction by `signoff`); the switches, clock generator, prefilter and capacitor array are still schematics with estimated wire loads. Range 0 is the 2 kHz edge and range 1 the 16 kHz edge. Each figure names its run:
+The op-amps and the bias are drawn in Magic. The whole-filter benches simulate their extracted netlists with each device's fingers merged (`tools/merge_fingers.tcl` on `signoff extract`), and the phase-margin row of `signoff/opamp.toml` simulates Magic's own extraction with every finger. The switches, clock generator, prefilter and capacitor array are still schematics with estimated wire loads. Range 0 is the 2 kHz edge and range 1 the 16 kHz edge. Each figure names its run:
 
-- CI: `signoff run signoff/filter.toml` inside `.ci/run` in a clean clone of commit ef48d2b on 2026-12-25, with an empty HOME. The whole-filter benches run the sequencer's RTL in Icarus through ngspice's `d_cosim`, driving kit buffer cells at transistor level.
+- CI: `signoff run signoff/filter.toml` inside `.ci/run` in a clean clone of commit 5175003 on 2026-12-25, with an empty HOME. The whole-filter benches run the sequencer's RTL in Icarus through ngspice's `d_cosim`, driving kit buffer cells at transistor level, and every window opens when ready rises in the run itself.
 - opamp: `signoff run signoff/opamp.toml` in the same CI run.
 
 | Row | Limit | Worst figure | Corner | Range | Level | Status |
 |---|---|---|---|---|---|---|
-| function_typical: attenuation at 2.7904 fe, typical corner | ≥ 33 dB | 37.56 dB (37.64 dB on range 1) | tt_27C_1v80 | 0 | filter | met |
-| passband: gain at 0.5 fe less the ideal response | ±0.5 dB | +0.053 dB (−0.007 to +0.053 dB) | ff_85C_1v98 | 1 | filter | met |
-| stopband: attenuation at 2.7904 fe | ≥ 33 dB | 37.15 dB (37.15 to 38.13 dB) | ff_85C_1v98 | 0 | filter | met |
-| supply_rejection: 20 mV ripple on vdd at 0.5 fe | ≥ 50 dB | 52.01 dB (57.90 dB at ss_n40C_1v62 range 1; 56.60 and 62.38 dB at tt_27C_1v80, 65.11 and 62.66 dB at ff_85C_1v98) | ss_n40C_1v62 | 0 | filter | met at trtol=1, a low bound (see below) |
-| power_high: power from vdd | ≤ 0.35 mW | 0.216 mW (0.319 mW at ff_85C_1v98, not a row; 0.031 mW on range 0) | tt_27C_1v80 | 1 | filter | met |
-| output_offset: mean and 3 sigma of 30 mismatch samples | ±20 mV | −10.6 to +9.7 mV | tt_27C_1v80 | 1 | filter | met |
-| output_offset_low (our own): the same on the low range | ±20 mV | −11.9 to +11.9 mV | tt_27C_1v80 | 0 | filter | met |
-| phase_margin: each op-amp under its integrating-phase load | ≥ 55° | 62.1° (op-amp 3; 64.3° at tt_27C_1v80) | ff_85C_1v98 | 1 | extracted | met |
-| ugb_low, ugb_high: each op-amp | ≥ 0.5 / 4 MHz | 1.54 / 9.88 MHz (op-amp 2; 2.02 / 13.0 MHz at tt_27C_1v80) | ss_n40C_1v62 | 0 / 1 | extracted | met |
-| bias_startup: supply ramp, and restart with the core and cascode lines at zero | ≤ 20 us | 15.6 us | ss_n40C_1v62 | 0 | extracted | met |
-| swing_margin (our own): least distance of o1, o2 and out from a rail, 1 Vpp at 1.06 fe | ≥ 0.1 V | 0.167 V (0.167 to 0.328 V) | ss_n40C_1v62 | 1 | filter | met |
-| model_agreement: model gain at 0.5 fe less the transistors' | ±0.3 dB | −0.014 dB (−0.014 to +0.014 dB) | ff_85C_1v98 | 1 | model against filter | met |
+| function_typical: attenuation at 2.7904 fe, typical corner | ≥ 33 dB | 37.29 dB (37.31 dB on range 1) | tt_27C_1v80 | 0 | filter | met |
+| passband: gain at 0.5 fe less the ideal response | ±0.5 dB | +0.047 dB (−0.007 to +0.047 dB) | ff_85C_1v98 | 0 | filter | met |
+| stopband: attenuation at 2.7904 fe | ≥ 33 dB | 36.73 dB (36.73 to 37.85 dB) | ff_85C_1v98 | 1 | filter | met |
+| supply_rejection: 20 mV ripple on vdd at 0.5 fe | ≥ 50 dB | 51.90 dB (57.24 dB on range 1; 59.33 and 73.04 dB at tt_27C_1v80, 61.48 and 60.51 dB at ss_n40C_1v62) | ff_85C_1v98 | 0 | filter | met |
+| power_high: power from vdd | ≤ 0.35 mW | 0.216 mW (0.311 mW at ff_85C_1v98, not a row; 0.031 mW on range 0) | tt_27C_1v80 | 1 | filter | met |
+| output_offset: mean and 3 sigma of 30 mismatch samples | ±20 mV | −9.3 to +8.3 mV | tt_27C_1v80 | 1 | filter | met |
+| output_offset_low (our own): the same on the low range | ±20 mV | −10.9 to +9.5 mV | tt_27C_1v80 | 0 | filter | met |
+| phase_margin: each op-amp under its integrating-phase load | ≥ 55° | 62.1° with every finger, 62.3° merged (op-amp 3; 64.3° at tt_27C_1v80) | ff_85C_1v98 | 1 | extracted | met |
+| ugb_low, ugb_high: each op-amp | ≥ 0.5 / 4 MHz | 1.53 / 10.04 MHz (op-amp 2; 2.02 / 13.0 MHz at tt_27C_1v80) | ss_n40C_1v62 | 0 / 1 | extracted, merged | met |
+| bias_startup: supply ramp, and restart with the core and cascode lines at zero | ≤ 20 us | 15.8 us | ss_n40C_1v62 | 0 | extracted, merged | met |
+| swing_margin (our own): least distance of o1, o2 and out from a rail, 1 Vpp at 1.06 fe | ≥ 0.1 V | 0.167 V (0.167 to 0.327 V) | ss_n40C_1v62 | 1 | filter | met |
+| model_agreement: model gain at 0.5 fe less the transistors' | ±0.3 dB | +0.014 dB (−0.007 to +0.014 dB) | ss_n40C_1v62 | 0 | model against filter | met |
 | logic_bench, logic_reset: failures of the sequencer's testbench around the model, unknown outputs after reset | 0 | 0 and 0 | no corner | | RTL and model in Icarus | met |
 | logic_slack_slow, logic_slack_fast: worst slack of the routed sequencer, 5% derate | ≥ 0 ns | +0.748 ns (ss_n40C_1v60), +0.101 ns (ff_n40C_1v95) | no corner | | routed | met |
 | logic_routing: routing and DRC violations | 0 | 0 | no corner | | routed | met |
-| range_change_ready (our own): high-range clocks from a range change to ready, sequencer as kit gates | 64 to 70 | 65.4 clocks | tt_27C_1v80 | 0 to 1 | filter with gates | met |
-| range_change_gain (our own): gain error over one period once ready is high | ±0.5 dB | +0.018 dB | tt_27C_1v80 | 1 | filter with gates | met |
+| range_change_ready (our own): high-range clocks from a range change to ready | 64 to 70 | 65.4 clocks | tt_27C_1v80 | 0 to 1 | filter | met |
+| range_change_gain (our own): gain error over one period once ready is high | ±0.5 dB | +0.017 dB | tt_27C_1v80 | 1 | filter | met |
 | thd_model (stretch): 1 kHz at 0.5 Vpp, range 0 | ≤ −60 dB | −130.4 dB (−130.4 to −140.9 dB) | ff_85C_1v98 | 0 | model | met, gates nothing |
-| supply_rejection_100k (stretch) | ≥ 30 dB | 34.07 dB (34.07 to 37.47 dB) | ss_n40C_1v62 | 1 | filter | met, gates nothing |
-| supply_rejection_folded (our own, stretch): ripple at fc − fe/2, read at fe/2 | ≥ 50 dB | 28.65 dB (29.79 dB on range 0) | tt_27C_1v80 | 1 | filter | missed, gates nothing |
+| supply_rejection_100k (stretch) | ≥ 30 dB | 34.00 dB (34.00 to 37.14 dB) | ss_n40C_1v62 | 1 | filter | met, gates nothing |
+| supply_rejection_folded (our own, stretch): ripple at fc − fe/2, read at fe/2 | ≥ 50 dB | 29.13 dB (29.75 dB on range 0) | tt_27C_1v80 | 1 | filter | missed, gates nothing |
 
-"filter" is the whole filter in ngspice with the op-amps and bias extracted and the switches, clock generator, prefilter and capacitor array as schematics; signoff labels these rows "on the schematic" because those four cells have no layout. "extracted" is a drawn cell alone after extraction.
+"filter" is the whole filter in ngspice with the op-amps and bias extracted and merged and the switches, clock generator, prefilter and capacitor array as schematics; signoff labels these rows "on the schematic" because those four cells have no layout. "extracted" is a drawn cell alone after extraction. The range-change rows run the co-simulated sequencer like the other whole-filter benches. With the sequencer's gates at transistor level (`make range-change-gates`, `runs/range_change_gates.txt`) the same bench reads 65.40 clocks and +0.018 dB, and the change from range 1 to range 0 (`make range-change-down`, `runs/range_change_down.txt`) reads 65.43 low-range clocks at every corner and −0.008 to +0.045 dB.
 
-The supply deck runs at `trtol=0.5`, where it agrees with half of that setting within 1 dB at the row's least margin (`make step-control`, `runs/step_control.txt`: 60.52 against 59.80 dB at ss_n40C_1v62 on range 1, 61.48 against 61.93 dB on range 0). At `trtol=1` the same deck read 52.5 and 58.5 dB there, and a numerical tone of that kind adds to the true one as a vector, so an unconverged figure is no bound either way. The other whole-filter decks keep `trtol=1`, which agrees with half of it within a tenth of each row's margin (the same file: passband +0.0433 against +0.0416 dB at ff_85C_1v98, range 1, offset samples within 0.25 mV, swing margin within 0.0011 V, range change within 0.0005 dB).
+The supply deck runs at `trtol=0.5`, where it agrees with half of that setting within 1 dB (`make step-control`, `runs/step_control.txt`: 51.90 against 52.13 dB at ff_85C_1v98 on range 0, the row's least margin, 60.52 against 59.80 dB at ss_n40C_1v62 on range 1 and 61.48 against 61.93 dB on range 0). At `trtol=1` the same deck read 52.5 and 58.5 dB there, and a numerical tone of that kind adds to the true one as a vector, so an unconverged figure is no bound either way. The other whole-filter decks keep `trtol=1`, which agrees with half of it within a tenth of each row's margin (the same file: passband +0.0468 against +0.0476 dB at ff_85C_1v98, range 0, attenuation 36.729 against 36.778 dB on range 1, offset samples within 0.25 mV, swing margin within 0.0011 V, range change within 0.0005 dB).
 
-The model's THD is far below the transistors'. At tt_27C_1v80 on range 0, `make thd` reads −134.8 dB on the model and −73.5 dB on the transistors (`runs/thd.txt`), because the model's only nonlinearity is the op-amps' DC transfer. Both meet the stretch row. The capacitor-ratio fault (the coupling capacitor one unit short) takes the transistors' attenuation to about 29 dB and fails the stopband row, and the model's attenuation moves with it (the CI fault run reads 28.70 to 29.25 dB on the transistors and 29.66 to 30.03 dB on the model over the three corners and both ranges, against 37.15 dB and more and 36.47 dB and more without it) while model_agreement stays met, because the model reads the same slipped ratios.
+THD_PARAGRAPH The capacitor-ratio fault (the coupling capacitor one unit short) is aimed at the function_typical row, which runs at one corner. It takes the transistors' attenuation at tt_27C_1v80 to 29.13 dB (range 0) and 29.12 dB (range 1) and fails that row, and the model's attenuation moves with it to 29.70 and 29.79 dB (CI fault run), while model_agreement stays met, because the model reads the same slipped ratios.
 
 
 The drawn cells pass DRC (KLayout and Magic) and LVS in `signoff run signoff/opamp.toml`:
@@ -79,7 +79,7 @@ The drawn cells pass DRC (KLayout and Magic) and LVS in `signoff run signoff/opa
 
 The op-amps place their n row under one routing channel with the p row above it, so that each net runs only between its own devices (o1 23 and 39 fF, out 79 and 143 fF including the leads of Cc). The extracted phase margin is 62.1 degrees or more at the three corners (`signoff/opamp.toml`, every finger as Magic extracts it). At the crossing corner ss_n40C_1v62 with low passives, range 1, the loop bench read 56.4 degrees on that extraction and reads 55.3 degrees on the merged netlist (`runs/crossings.txt`), which the whole-filter benches simulate.
 
-At the four crossing corners on both ranges (`make crossings`, `runs/crossings.txt`, op-amps and bias extracted and merged, sequencer co-simulated) the whole filter reads 36.73 to 38.00 dB of attenuation, gain errors of -0.033 to +0.058 dB and 50.5 to 69.4 dB of supply rejection. The crossing corner ss_n40C_1v62 with low passives reads 59.1 dB (range 0) and 52.6 dB (range 1), and 52.8 dB at half the step control on range 1. The least figure is 50.5 dB at ff_85C_1v98 with 1.62 V on range 0, where half the step control reads 51.6 dB, 1.1 dB apart, so that crossing corner is the one place where the supply deck's control has not been shown within 1 dB (scratch `signoff sim runs/crossings.toml supply --at step_scale=0.5`). The extracted phase margin there is 55.3 degrees or more (ss_n40C_1v62 with low passives, range 1) and start-up takes 14.0 us at most.
+At the four crossing corners on both ranges (`make crossings`, `runs/crossings.txt`, op-amps and bias extracted and merged, sequencer co-simulated) the whole filter reads 36.71 to 38.00 dB of attenuation, gain errors of -0.033 to +0.058 dB and 50.5 to 69.4 dB of supply rejection. The crossing corner ss_n40C_1v62 with low passives reads 59.1 dB (range 0) and 52.6 dB (range 1), and 52.8 dB at half the step control on range 1. The least figure is 50.5 dB at ff_85C_1v62 on range 0, where half the step control reads 51.6 dB, 1.1 dB apart, so that crossing corner is the one place where the supply deck's control has not been shown within 1 dB (scratch `signoff sim runs/crossings.toml supply --at step_scale=0.5`). The extracted phase margin there is 55.3 degrees or more (ss_n40C_1v62 with low passives, range 1) and start-up takes 14.0 us at most.
 
 The discrete-time check of the drawn capacitor ratios (`tools/ladder.tcl` on the built `capacitors` netlist, printed by every CI run) gives −0.078 dB at 0.5 fe and 35.95 dB of attenuation at 2.7904 fe, both relative to DC, with o1 and o2 peaking at 1.109 times the output from DC to 2 fe.
 
@@ -125,9 +125,23 @@ The model follows a range change that also moves the clock, because it measures 
 
 ## Run times
 
-- A whole-filter run takes `trtol=1`, which costs about 2.4 times the default control a clock. A supply run (200 clocks) takes 630 to 1000 s of CPU, an offset sample (60 clocks, KLU solver) about 180 s, and a response run about 600 s, since its command runs the block deck (about 150 s) and the model beside the 110-clock transient. The co-simulated sequencer adds about 17% to a whole-filter run (390 against 335 s on one response transient at tt_27C_1v80).
-- The range-change bench, with the sequencer's gates at transistor level and `reltol=1e-4`, took about 40 minutes of CPU on one thread. In CI it started last and set the length of the specification check.
-- `.ci/run` in a clean clone of commit ef48d2b with an empty HOME: the whole run took 7096 s (118 minutes) on 8 cores and ended SIGNOFF PASS for both configurations, with the filter's specification check 5698 s and its three faults 1375 s. The previous design's CI took 3978 s. The 30-minute aim is not met, and the pending list carries it.
+`.ci/run` in a clean clone of commit 5175003 with an empty HOME took 1574 s on 8 cores and ended SIGNOFF PASS for both configurations. It prints its own elapsed time and, from the file times of every run folder, the seconds of each simulation, which on a machine with every core busy and one thread a run is its CPU time. The table gives them in seconds for each bench at each corner and range (offset: the sum of 30 samples). A niced distortion run outside CI shared the machine during this run.
+
+| Bench | tt_27C_1v80 r0 | tt_27C_1v80 r1 | ss_n40C_1v62 r0 | ss_n40C_1v62 r1 | ff_85C_1v98 r0 | ff_85C_1v98 r1 | Total |
+|---|---|---|---|---|---|---|---|
+| offset (30 samples each, 74 clocks) | 2479 | 2476 | | | | | 4955 |
+| supply (170 clocks, trtol=0.5) | 291 | 278 | 305 | 292 | 280 | 278 | 1724 |
+| supply at 100 kHz (stretch) | | 265 | | 276 | | 268 | 809 |
+| supply folded (stretch) | 252 | 253 | | | | | 505 |
+| response (block deck, then 120 clocks) | 205 | 213 | 209 | 190 | 210 | 217 | 1244 |
+| swing (100 clocks) | 144 | 137 | 139 | 140 | 134 | 140 | 834 |
+| range_change (co-simulated sequencer) | 171 (0 to 1) | | | | | | 171 |
+| flow, logic, loop, startup | | | | | | | 109 |
+| faults (capacitor ratio: two response runs at tt_27C_1v80; start-up; settle count) | | | | | | | 405 |
+
+The filter's specification check took 1337 s. Its 96 runs kept all 8 cores busy until the last offset samples ended, because our own rows list the long runs first and the 100-second offset samples last. The faults then took 199 s, set by the capacitor-ratio fault's two response runs at one corner, and the op-amp configuration 24 s. Building the netlists, layouts and merged extractions and running the Tcl tests take well under a minute.
+
+An offset sample costs about 1.1 s of CPU a clock on range 1 with the merged op-amps and bias, against about 2.4 s with every finger as Magic writes it (failure notes, extracted cells at three times their schematics' cost). The range-change bench with the sequencer's gates at transistor level (`make range-change-gates`) takes about 19 minutes of CPU and stays outside CI.
 
 ## Layout of the repository
 
