@@ -124,7 +124,7 @@ Model distortion far below the transistors'
    At tt_27C_1v80 on range 0, 1 kHz at 0.5 Vpp reads -134.8 dB of THD on the model and -73.5 dB on the transistors (``make thd``, ``runs/thd.txt``). The model's only nonlinearity is the op-amps' DC transfer, so the transistors' distortion comes from elsewhere (the switches, the prefilter's poly resistor or the sampling edges). It has not been traced, and the model's THD is only a bound on the op-amps' share. Both meet the -60 dB stretch row.
 
 Model stopband below the transistors'
-   The model reads 0.7 to 1.3 dB less attenuation at 2.7904 fe than the transistors at every corner, while its passband gain agrees within 0.015 dB. The model has no op-amp input capacitance and takes the prefilter capacitance from the measured pole. This has not been traced, because no row is set on the model's stopband.
+   The model read 0.7 to 1.3 dB less attenuation at 2.7904 fe than the transistors at every corner (0.11 to 0.78 dB in the CI run of commit 5175003, with windows after ready and the merged op-amps), while its passband gain agrees within 0.015 dB. The model has no op-amp input capacitance and takes the prefilter capacitance from the measured pole. This has not been traced, because no row is set on the model's stopband.
 
 Flops racing at transistor level
    The first range-change run read ready 90.9 clocks after the change instead of about 65. With ``trtol=1`` at the default ``reltol``, one time step could span a clock edge and a flop's output, so a direct flop-to-flop path of the kit's cells raced through. The gate-level run (``runs/range_change.toml``, ``make range-change-gates``) takes ``reltol=1e-4``, which gave the same count at four step settings. It cost about 34 minutes of CPU with every finger of the drawn cells and 19 minutes with them merged, so CI runs the same bench with the co-simulated sequencer (164 s in the CI run), which reads within 0.001 clocks and 0.001 dB of it.

@@ -121,7 +121,7 @@ For example, the sequencer's testbench runs the model under `rtl/sequencer.sv` w
     iverilog -g2012 -o build/tb.vvp rtl/sequencer.sv model/filter.sv benches/logic/sequencer_tb.sv
     vvp -n build/tb.vvp +model_params=build/logic/model_params.txt
 
-The model follows a range change that also moves the clock, because it measures each half period from the clock edges. It has no supply and no noise, so supply rejection, offset and start-up must be taken from the transistor runs above. Its passband gain agrees with the transistors within the model agreement row, its stopband attenuation reads up to 1.3 dB low, and its distortion is only the op-amps' share (failure notes, model and sequencer).
+The model follows a range change that also moves the clock, because it measures each half period from the clock edges. It has no supply and no noise, so supply rejection, offset and start-up must be taken from the transistor runs above. Its passband gain agrees with the transistors within the model agreement row, its stopband attenuation reads 0.11 to 0.78 dB low (CI run of commit 5175003, largest at ss_n40C_1v62), and its distortion is only the op-amps' share (failure notes, model and sequencer).
 
 ## Run times
 
