@@ -5,7 +5,6 @@ thd: 1 kHz at 0.5 Vpp through the whole filter on the low range
 
 .param step_scale=1
 .csparam step_scale={step_scale}
-.param direct=0
 
 * supply
 vdd vdd 0 {vdd}
@@ -13,12 +12,6 @@ vdd vdd 0 {vdd}
 * 0.25 V peak through 100 Ohm
 vtone source 0 sin({vdd/2} 0.25 1k)
 rsig source in 100
-
-* With direct=1 an ideal copy of the tone holds the prefilter's output through
-* 1 Ohm, so that neither the prefilter nor its load by the input branch can
-* distort. The .if form is not used because it breaks the kit's parameters.
-vdirect direct_source 0 sin({vdd/2} 0.25 1k)
-rdirect direct_source xfilter.vin {direct > 0.5 ? 1 : 1e12}
 
 .save v(in) v(xfilter.vin) v(xfilter.o1) v(xfilter.o2) v(out) v(ready)
 

@@ -132,6 +132,11 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - Major
      - Every whole-filter deck finds the first sample where ready is above half the supply and opens its window there: response 50 clocks (deck 120 clocks), supply 100 clocks (170), offset 4 clocks (74), swing 30 clocks (100), range change 50 clocks of the new range, distortion ten periods. A run whose ready never rises, or rises too late for its window, fails.
      - Every whole-filter run of the CI, and the tests ``response-10`` and ``response-11`` in ``tests/tools.test``. A response run whose sequencer image was not loaded failed this way (failure notes, sequencer not loaded in the response bench).
+   * - T3
+     - The transistor THD of -73.5 dB was about 53 uV of harmonics fitted over five periods at trtol=1, and neither it nor the model's -135 dB was shown to measure distortion.
+     - Major
+     - The THD record runs ten periods from one period after ready, and ``make thd`` runs it at reltol=1e-4 with trtol=0.125, at half of both, and with every switch ideal.
+     - Open. Scratch runs at tt_27C_1v80, range 0: -75.0, -72.5, -72.3 and -71.5 dB at trtol=1, 0.5, 0.25 and 0.125, and -72.7 dB at trtol=0.0625 with reltol=5e-5. With every switch ideal -73.1 dB, with ideal op-amps -75.0 dB (shorter records), so the mechanism is not named. The ``make thd`` record was not completed, and the pending list carries it.
    * - T4
      - The response command ran its block deck and the whole filter at the same time, so each worker held two ngspice threads.
      - Minor

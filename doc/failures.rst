@@ -121,7 +121,7 @@ Open-loop DC sweeps in the block runs
    The model's op-amp figures first came from an open-loop DC sweep of each op-amp, which needed gmin stepping at every point and made the block run cost 805 to 1005 s of CPU. ``benches/blocks.sp`` now takes the open-loop gain at three output levels (0 and ±0.3 V from agnd) and fits the DC transfer to them, and the slew steps have 50 ns edges, because 5 ns edges stalled the transient at ff_85C_1v98. The block run then costs about 150 s.
 
 Model distortion far below the transistors'
-   At tt_27C_1v80 on range 0, 1 kHz at 0.5 Vpp reads -134.8 dB of THD on the model and -73.5 dB on the transistors (``make thd``, ``runs/thd.txt``). The model's only nonlinearity is the op-amps' DC transfer, so the transistors' distortion comes from elsewhere (the switches, the prefilter's poly resistor or the sampling edges). It has not been traced, and the model's THD is only a bound on the op-amps' share. Both meet the -60 dB stretch row.
+   At tt_27C_1v80 on range 0, 1 kHz at 0.5 Vpp reads -134.8 dB of THD on the model and -73.5 dB on the transistors (``make thd``, ``runs/thd.txt``). The model's only nonlinearity is the op-amps' DC transfer, so the transistors' distortion comes from elsewhere (the switches, the prefilter's poly resistor or the sampling edges). It has not been traced, and the model's THD is only a bound on the op-amps' share. Both meet the -60 dB stretch row. On the merged design over ten periods from one period after ready, scratch runs read -75.0, -72.5, -72.3 and -71.5 dB at trtol=1, 0.5, 0.25 and 0.125, -73.1 dB with every switch ideal and -75.0 dB with every op-amp an ideal amplifier, so neither block alone sets the figure.
 
 Model stopband below the transistors'
    The model read 0.7 to 1.3 dB less attenuation at 2.7904 fe than the transistors at every corner (0.11 to 0.78 dB in the CI run of commit 5175003, with windows after ready and the merged op-amps), while its passband gain agrees within 0.015 dB. The model has no op-amp input capacitance and takes the prefilter capacitance from the measured pole. This has not been traced, because no row is set on the model's stopband.

@@ -214,9 +214,10 @@ proc bench::response {} {
 }
 
 # Distortion of the whole filter on transistors from benches/thd.sp, beside
-# the model's at the same corner. The deck's diagnostic switch (direct) takes
-# the value of --at where given, as write_deck does for step_scale.
+# the model's at the same corner. With --at ideal_switches=1 every switch is
+# the ideal one of benches/thd_ideal_switch.spice.
 proc bench::distortion {} {
+    global root
     variable transistor_thd_delay
     variable transistor_thd_clocks
     variable transistor_thd_nodes
@@ -227,17 +228,38 @@ proc bench::distortion {} {
     run_spice $blocks
 
     set deck [write_deck benches/thd.sp thd.sp]
-    if {[info exists ::env(SIGNOFF_DIRECT)]} {
-        set direct $::env(SIGNOFF_DIRECT)
-        if {$direct ni {0 1 0.0 1.0}} {
-            error "direct must be 0 or 1, not $direct"
+    set ideal 0
+    if {[info exists ::env(SIGNOFF_IDEAL_SWITCHES)]} {
+        set ideal $::env(SIGNOFF_IDEAL_SWITCHES)
+        if {$ideal ni {0 1 0.0 1.0}} {
+            error "ideal_switches must be 0 or 1, not $ideal"
         }
+    }
+    if {$ideal} {
+        # netlist without its switch cell, then the ideal one
+        set netlist [environment SIGNOFF_NETLIST]
+        set text [read_text $netlist]
+        if {![regexp -indices {(?n)^\.subckt\s+switch\s} $text start]
+                || [set end [string first "\n.ends" $text [lindex $start 0]]] < 0} {
+            error "[file tail $netlist] has no switch cell"
+        }
+        set end [string first "\n" $text [expr {$end + 1}]]
+        if {$end < 0} {
+            set end end
+        }
+        set copy [file join $directory cells_ideal_switch.spice]
+        set channel [open $copy w]
+        puts -nonewline $channel [string replace $text [lindex $start 0] $end]
+        puts $channel ".include [file join $root benches thd_ideal_switch.spice]"
+        close $channel
+
         set text [read_text $deck]
-        if {![regsub {(?n)^\.param\s+direct\s*=.*$} $text ".param direct=$direct" text]} {
-            error "benches/thd.sp has no .param direct"
+        set line ".include $netlist\n"
+        if {[string first $line $text] < 0} {
+            error "[file tail $deck] does not include [file tail $netlist]"
         }
         set channel [open $deck w]
-        puts -nonewline $channel $text
+        puts -nonewline $channel [string map [list $line ".include $copy\n"] $text]
         close $channel
     }
     run_spice $deck
