@@ -31,7 +31,7 @@ update-schematics: schematics
 
 # layouts drawn in Magic with the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := bias opamp opamp3
+LAYOUT_CELLS := bias opamp opamp3 switch
 gds: $(LAYOUT_CELLS:%=build/layout/%.gds)
 layout: gds $(LAYOUT_CELLS:%=build/merged/%.spice)
 build/layout/%.gds: layout/%.tcl
@@ -41,9 +41,11 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
 # Magic's extraction with each drawn device's fingers merged, which the whole-filter benches simulate
+EXTRACT_CONFIG := signoff/opamp.toml
+EXTRACT_CONFIG_switch := signoff/switch.toml
 build/merged/%.spice: build/layout/%.gds build/cells/%.spice tools/merge_fingers.tcl
 	@mkdir -p build/merged
-	signoff extract signoff/opamp.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	signoff extract $(or $(EXTRACT_CONFIG_$*),$(EXTRACT_CONFIG)) $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	$(TCLSH) tools/merge_fingers.tcl build/extracted/$*.spice $@
 
 # both op-amps from one script, sized from their netlists
@@ -213,6 +215,7 @@ doc/%_schematic.png: cells/%.sch
 LAYOUT_PNG_WIDTH_bias := 1400
 LAYOUT_PNG_WIDTH_opamp := 900
 LAYOUT_PNG_WIDTH_opamp3 := 900
+LAYOUT_PNG_WIDTH_switch := 300
 doc/%_layout.png: build/layout/%.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py $< $@ $(LAYOUT_PNG_WIDTH_$*)
 

@@ -6,7 +6,4 @@ XM2 a on_b b vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 nf=2 $ two 0.42 finge
 * dummy on side b
 XM3 b on_b b vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 $ one finger of M1, takes its half of the charge
 XM4 b on b vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 $ one finger of M2
-* wire loads
-C1 a vss 0.5f $ estimate, local wiring
-C2 b vss 0.5f $ estimate, local wiring
 .ends

@@ -37,12 +37,3 @@ C {lab_pin.sym} 1280.0 100.0 0 0 {name=l14 lab=on}
 C {lab_pin.sym} 1320.0 70.0 0 0 {name=l15 lab=b}
 C {lab_pin.sym} 1320.0 100.0 0 0 {name=l16 lab=vdd}
 T {one finger of M2} 1340 140 0 0 0.2 0.2 {}
-T {wire loads} 1660 10 0 0 0.3 0.3 {}
-C {capa.sym} 1700 100 0 0 {name=C1 value=0.5f}
-C {lab_pin.sym} 1700.0 70.0 0 0 {name=l17 lab=a}
-C {lab_pin.sym} 1700.0 130.0 0 0 {name=l18 lab=vss}
-T {estimate, local wiring} 1740 140 0 0 0.2 0.2 {}
-C {capa.sym} 2100 100 0 0 {name=C2 value=0.5f}
-C {lab_pin.sym} 2100.0 70.0 0 0 {name=l19 lab=b}
-C {lab_pin.sym} 2100.0 130.0 0 0 {name=l20 lab=vss}
-T {estimate, local wiring} 2140 140 0 0 0.2 0.2 {}

@@ -142,3 +142,8 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - Minor
      - The block deck runs first and the whole filter after it.
      - ``tools/response_bench.tcl``; the CI profile in the README counts one thread a run.
+   * - T6
+     - The input pair's and the mirror's rows ended on drain columns. Both end dummies shared a drain of device a and had their gates on it, so x1 carried 8 drain columns against 5 on x2 and both dummy gates, and the mirror's dummy gates sat on d1, the mirror-pole node. LVS and the extracted phase margin do not see this, and it adds to the x1 and x2 imbalance that the supply path through the input devices depends on.
+     - Minor
+     - ``layout/opamp.tcl`` draws each row as dummy, drain columns ABBA by finger pairs, dummy, starting and ending on a source column. Each dummy lies wholly on the source rail (tn for the pair, vdd for the mirror), gate included. With five pairs a side the pair's two centroids are 0.2 of a drain column (0.52 um) apart, and their second moments about the centre are equal.
+     - ``signoff extract signoff/opamp.toml``, capacitors summed on each net. Opamp: x1 35.2 fF and x2 31.5 fF before, 30.7 and 31.0 fF after. Opamp3: 40.4 and 37.3 fF before, 35.3 and 36.8 fF after. The junction area on the pair's drains is now equal in the extraction (20.3 um² on each in opamp, 25.4 in opamp3, against 53.7 and 67.1 um² on x1 before). ``signoff run signoff/opamp.toml``: DRC and LVS pass, phase margin 61.7 degrees worst (op-amp 3, ff_85C_1v98, range 1, extracted) against 62.1 degrees before. The input-finger fault now moves the gate of the pair's first finger and still fails LVS. Response at tt_27C_1v80, range 1, with the merged extraction: 37.27 dB and a gain error of +0.013 dB.

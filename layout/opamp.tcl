@@ -260,26 +260,35 @@ proc wire_fet {name kind w l columns gates {jog 0}} {
     }
 }
 
-# Common-centroid pair on one diffusion with a shared source: device a is
-# split into single fingers at both ends, its other pairs of fingers
-# alternate with those of device b, and a dummy closes each end. The dummy
-# shares a drain of device a, so its gate goes there too to short it whole.
-proc centroid_columns {source a b pairs} {
-    set columns [list $a $a $source]
-    for {set k 0} {$k < 2 * $pairs - 1} {incr k} {
-        lappend columns [expr {$k % 2 ? $a : $b}] $source
+# Common-centroid pair on one diffusion with a shared source: the drain
+# columns of devices a and b go ABBA, each shared by two fingers, and a
+# dummy closes each end. The row starts and ends on source columns and the
+# dummies are wholly on the source rail, so both drains carry the same
+# number of columns and neither sees a dummy gate. With an odd number of
+# pairs a side the two centroids sit 0.2 of a drain column apart.
+proc centroid_drains {a b pairs} {
+    set drains {}
+    for {set k 0} {$k < 2 * $pairs} {incr k} {
+        lappend drains [expr {$k % 4 == 0 || $k % 4 == 3 ? $a : $b}]
     }
-    lappend columns $a $a
+    return $drains
+}
+
+proc centroid_columns {source a b pairs} {
+    set columns [list $source $source]
+    foreach drain [centroid_drains $a $b $pairs] {
+        lappend columns $drain $source
+    }
+    lappend columns $source
     return $columns
 }
 
-proc centroid_gates {dummy a b pairs} {
-    set gates [list $dummy $a]
-    for {set k 0} {$k < 2 * $pairs - 1} {incr k} {
-        set gate [expr {$k % 2 ? $a : $b}]
+proc centroid_gates {rail a b pairs} {
+    set gates [list $rail]
+    foreach gate [centroid_drains $a $b $pairs] {
         lappend gates $gate $gate
     }
-    lappend gates $a $dummy
+    lappend gates $rail
     return $gates
 }
 
@@ -417,7 +426,7 @@ lassign [param xm2 nets] drain_b gate_b
 set pairs [expr {[param xm1 nf] / 2}]
 wire_fet xpair n [finger xm1] [param xm1 l] \
     [centroid_columns $tail_node $drain_a $drain_b $pairs] \
-    [centroid_gates $drain_a $gate_a $gate_b $pairs]
+    [centroid_gates $tail_node $gate_a $gate_b $pairs]
 foreach name $low_row {
     if {$name ne "xpair"} {
         wire_single $name
@@ -432,7 +441,7 @@ lassign [param xm4 nets] drain_b
 set pairs [expr {[param xm3 nf] / 2}]
 wire_fet xmirror p [finger xm3] [param xm3 l] \
     [centroid_columns $supply $drain_a $drain_b $pairs] \
-    [centroid_gates $drain_a $gate_a $gate_a $pairs]
+    [centroid_gates $supply $gate_a $gate_a $pairs]
 foreach name $high_row {
     if {$name ne "xmirror"} {
         wire_single $name
