@@ -570,7 +570,7 @@ The op-amp has an NMOS input pair in weak inversion with NMOS cascodes on both i
      - 11324 um²
      - ``opamp3_layout.png``, ``opamp3_schematic.png``
    * - bias
-     - 6139 um²
+     - 10143 um²
      - ``bias_layout.png``, ``bias_schematic.png``
 
 .. image:: opamp_layout.png

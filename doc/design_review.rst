@@ -142,3 +142,13 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - Minor
      - The block deck runs first and the whole filter after it.
      - ``tools/response_bench.tcl``; the CI profile in the README counts one thread a run.
+   * - T5
+     - Every change to range 1 dropped the bias to zero current. The parked gate lines of the 21 high-range units (vbps at vdd, vbns at vss) joined vbp and vbn, tail1 fell from 0.153 uA to -8 nA at ss_n40C_1v62 and the bias came back through both start-up paths in 6.0 us. The sequencer drives range 0 for about four clocks after a reset, so every power-up with range_pin high went through it.
+     - Major
+     - The units' gates sit on vbp and vbn on both ranges, and the range steers their drains instead (R20). The start-up bench also steps the range of a running copy both ways and prints ``range_settle_us``, which our own row ``range_settle`` holds to 2 us at every corner on both orders of the steps.
+     - ``signoff sim signoff/filter.toml startup`` at each corner, bias and op-amps extracted and merged: 1.85 us worst (ss_n40C_1v62, step to range 0), 0.40 us for the step to range 1, where the earlier bias read 14.1 us.
+   * - R20
+     - A series switch in each high-range unit's source still draws 13 to 17 fC from vbp as it closes at ss_n40C_1v62, a step of 36 to 48 mV on about 0.35 pF, and the core falls to 0.35 to 0.47 of its current for about 20 ns. A drain switch does the same on the step to range 0.
+     - Major
+     - Each line's seven high-range units always conduct into one drain node, which a pair of switches steers to the line on range 1 and to a dump on range 0. Each dump is a diode at seven eighths of the op-amp device that takes the line, so it sits at the line's range 1 voltage. The tail switches are nfet_01v8_lvt, and each sink switch is an nfet_01v8_lvt beside a pfet_01v8 so that it conducts at both ends of the supply range. Range 0 draws about 9 uA more, and range 1 is unchanged.
+     - Row ``range_settle`` as for T5. Bias current at tt_27C_1v80, extracted: 11.4 uA on range 0 against 2.3 uA before, 4.85 uA on range 1 as before. Response at tt_27C_1v80, range 1: 37.36 dB, +0.016 dB and 0.2155 mW. ``signoff run signoff/opamp.toml``: DRC and LVS of the steered bias, phase margin 62.06 degrees worst.

@@ -105,6 +105,13 @@ Late start-up
 Start-up detector leakage
    An lvt detector leaked 81 nA at ff_85C_1v98 with the core running, kept the feed device on and raised the core current by 35%. The detector is a regular-Vt pfet.
 
+Bias restart at every change to range 1
+   The first bias parked the gates of its 21 high-range units on range 0 (vbps at vdd, vbns at vss) and joined them to vbp and vbn on range 1. The units' gate charge then moved both core lines far enough to stop the core, and it came back only through the start-up paths. With the start-up bench stepping a running copy from range 0 to range 1, every line and op-amp supply current was back within 5% after 6.60 us at ss_n40C_1v62 with the schematic bias and 14.1 us with the drawn bias. The sequencer drives range 0 for about four clocks after a reset, so every power-up with range_pin high went through the same restart. A series switch in each unit's source or drain was not used. By hand calculation it still draws 13 to 17 fC from vbp as it closes, a step of 36 to 48 mV on about 0.35 pF that dips the core to under half its current for about 20 ns.
+
+   Every unit's gate now sits on vbp or vbn on both ranges. Each line's seven high-range units share one drain node, which a pair of switches steers to the line on range 1 and to a dump on range 0, so the units never stop conducting. Each dump is a diode at seven eighths of the op-amp device that takes the line on range 1 (M8 for a tail, M9 and M11 together for a sink), which holds it within 13 mV of the line's range 1 voltage at the three corners (schematic operating points). The units' drains then hardly move at a change. The tail switches are nfet_01v8_lvt, because the tail lines sit near 0.68 V at ss_n40C_1v62. A first try with minimum regular-Vt switches left each sink line at the always-on unit's 0.23 uA on range 1 at ss_n40C_1v62, where the sink lines sit near 0.5 V. Each sink switch is now an nfet_01v8_lvt, which conducts at ss_n40C_1v62, beside a pfet_01v8, which conducts at ff_85C_1v98 with the lines near 1.06 V.
+
+   With the bias and op-amps drawn, the start-up bench (``signoff sim signoff/filter.toml startup`` at each corner, both orders of the two steps) reads at most 1.85 us at ss_n40C_1v62, 1.57 us at tt_27C_1v80 and 1.34 us at ff_85C_1v98, from the step to range 0 in each case. The step to range 1 takes 0.30 to 0.40 us. The step to range 0 read the same 1.85 us with the first bias, because it is set by op-amp 3's tail line falling through that op-amp's own diode on one unit's current. Range 0 now draws 9.1 uA more from vdd at tt_27C_1v80 (11.4 against 2.3 uA in the bias), and range 1 is unchanged.
+
 Switch, clock generator and prefilter
 -------------------------------------
 

@@ -146,46 +146,52 @@ proc wire_fet {name kind w l columns gates {jog 0}} {
     }
 }
 
-# mirror rows: dummy, eight units per output, dummy
-proc mirror_columns {supply outputs} {
-    set columns [list $supply $supply]
-    foreach output $outputs {
-        foreach pair {1 2 3 4} {
-            lappend columns $output $supply
-        }
+# Each line's units share one multi-finger device: a dummy on the line, the
+# always-on unit, seven high-range units and a dummy on their drains. The
+# dummies take the net beside them on every terminal, so that each drain net
+# can end at a row end.
+proc unit_columns {supply line high} {
+    set columns [list $line $line $supply]
+    foreach pair {1 2 3} {
+        lappend columns $high $supply
     }
-    lappend columns $supply
+    lappend columns $high $high
     return $columns
 }
 
-proc mirror_gates {dummy always switched} {
-    set gates [list $dummy]
-    foreach output {1 2 3} {
-        foreach unit {0 1 2 3 4 5 6 7} {
-            lappend gates [expr {$unit == 3 ? $always : $switched}]
-        }
-    }
-    lappend gates $dummy
-    return $gates
+proc unit_gates {bias line high} {
+    return [concat $line [lrepeat 8 $bias] $high]
 }
 
 # tracks below the n row and above the p row
-set low_nets {vss nr vbp vbn vbps vbns range range_b sink1 sink2 sink3}
-set high_nets {vdd vbp vbn vbps vbns range range_b tail1 tail2 tail3}
+set low_nets {vss vdd nr vbp vbn range range_b sink1 sink2 sink3 sink1_high sink2_high sink3_high sink1_dump sink2_dump sink3_dump}
+set high_nets {vdd vss vbp vbn range range_b tail1 tail2 tail3 tail1_high tail2_high tail3_high tail1_dump tail2_dump tail3_dump}
 set local_nets {start kick}
 set gap 2.0
 
 # n row
 set x 0
-set x [expr {[place xsink sky130_fd_pr__nfet_01v8 $x 0 w 6 l 1 nf 26] + $gap}]
+foreach k {1 2 3} {
+    set x [expr {[place xsink$k sky130_fd_pr__nfet_01v8 $x 0 w 6 l 1 nf 10] + $gap}]
+}
 set x [expr {[place xmn2a sky130_fd_pr__nfet_01v8 $x 0 w 5 l 1 nf 18] + $gap}]
 set x [expr {[place xmn1 sky130_fd_pr__nfet_01v8 $x 0 w 5 l 1 nf 6] + $gap}]
 set x [expr {[place xmn2b sky130_fd_pr__nfet_01v8 $x 0 w 5 l 1 nf 18] + $gap}]
 set x [expr {[place xms2 sky130_fd_pr__nfet_01v8 $x 0 w 0.42 l 1 nf 1] + $gap}]
 set x [expr {[place xms3 sky130_fd_pr__nfet_01v8 $x 0 w 1 l 0.5 nf 1] + $gap}]
-set x [expr {[place xmw1 sky130_fd_pr__nfet_01v8 $x 0 w 0.42 l 0.15 nf 1] + $gap}]
-set x [expr {[place xmw4 sky130_fd_pr__nfet_01v8 $x 0 w 0.42 l 0.15 nf 1] + $gap}]
-set x [expr {[place xmw6 sky130_fd_pr__nfet_01v8 $x 0 w 0.42 l 0.15 nf 1] + $gap}]
+
+# Sink steering and dumps. Each switch is an lvt n device, which conducts at
+# ss with the line near 0.5 V, beside a p device, which conducts at ff with the
+# line near 1.1 V. The dump diode is seven eighths of the op-amp's M9 and M11,
+# which share the line, at opamp3's shorter length for sink3.
+foreach k {1 2 3} {
+    set length [expr {$k == 3 ? 0.4 : 0.5}]
+    set x [expr {[place xmw${k}3 sky130_fd_pr__nfet_01v8_lvt $x 0 w 0.42 l 0.15 nf 1] + $gap}]
+    set x [expr {[place xmw${k}5 sky130_fd_pr__nfet_01v8_lvt $x 0 w 0.42 l 0.15 nf 1] + $gap}]
+    set x [expr {[place xmw${k}4 sky130_fd_pr__pfet_01v8 $x 0 w 0.42 l 0.15 nf 1] + $gap}]
+    set x [expr {[place xmw${k}6 sky130_fd_pr__pfet_01v8 $x 0 w 0.42 l 0.15 nf 1] + $gap}]
+    set x [expr {[place xmd${k}2 sky130_fd_pr__pfet_01v8 $x 0 w 3.5 l $length nf 1] + $gap}]
+}
 set right $x
 
 set low_top 0
@@ -203,14 +209,21 @@ set track(start) [expr {$base - 4.5}]
 set track(kick) [expr {$base - 2.5}]
 
 set x 0
-set x [expr {[place xtail sky130_fd_pr__pfet_01v8 $x $base w 1 l 2 nf 26] + $gap}]
+foreach k {1 2 3} {
+    set x [expr {[place xtail$k sky130_fd_pr__pfet_01v8 $x $base w 1 l 2 nf 10] + $gap}]
+}
 set x [expr {[place xmp sky130_fd_pr__pfet_01v8 $x $base w 1 l 2 nf 18] + $gap}]
 set x [expr {[place xms1 sky130_fd_pr__pfet_01v8 $x $base w 0.42 l 1 nf 1] + $gap}]
 set x [expr {[place xms4 sky130_fd_pr__pfet_01v8 $x $base w 0.42 l 8 nf 1] + $gap}]
 set x [expr {[place xms5 sky130_fd_pr__pfet_01v8 $x $base w 0.42 l 1 nf 1] + $gap}]
-set x [expr {[place xmw2 sky130_fd_pr__pfet_01v8 $x $base w 0.42 l 0.15 nf 1] + $gap}]
-set x [expr {[place xmw3 sky130_fd_pr__pfet_01v8 $x $base w 0.42 l 0.15 nf 1] + $gap}]
-set x [expr {[place xmw5 sky130_fd_pr__pfet_01v8 $x $base w 0.42 l 0.15 nf 1] + $gap}]
+
+# Tail steering, lvt because the tail lines sit near 0.7 V at ss, and dumps at
+# seven eighths of the op-amp's tail diode.
+foreach k {1 2 3} {
+    set x [expr {[place xmw${k}1 sky130_fd_pr__nfet_01v8_lvt $x $base w 0.42 l 0.15 nf 1] + $gap}]
+    set x [expr {[place xmw${k}2 sky130_fd_pr__nfet_01v8_lvt $x $base w 0.42 l 0.15 nf 1] + $gap}]
+    set x [expr {[place xmd${k}1 sky130_fd_pr__nfet_01v8 $x $base w 1.75 l 2 nf 1] + $gap}]
+}
 set right [expr {max($right, $x)}]
 
 # The resistor is the tallest device, so it stands beyond the end of both rows.
@@ -258,8 +271,10 @@ proc use_tracks {name} {
 
 # n row wiring
 use_tracks low
-set sinks [mirror_columns vss {sink1 sink2 sink3}]
-wire_fet xsink n 6 1 $sinks [mirror_gates vss vbn vbns]
+foreach k {1 2 3} {
+    set line sink$k
+    wire_fet xsink$k n 6 1 [unit_columns vss $line ${line}_high] [unit_gates vbn $line ${line}_high]
+}
 
 set columns [list nr nr]
 foreach pair {1 2 3 4 5 6 7 8} {
@@ -273,12 +288,23 @@ wire_fet xmn1 n 5 1 {vss vss vbn vss vbn vss vss} {vss vbn vbn vbn vbn vss}
 
 wire_fet xms2 n 0.42 1 {start vss} {vbn} 1
 wire_fet xms3 n 1 0.5 {kick vss} {start} 1
-wire_fet xmw1 n 0.42 0.15 {vbp vbps} {range} 1
-wire_fet xmw4 n 0.42 0.15 {vbn vbns} {range} 1
-wire_fet xmw6 n 0.42 0.15 {vbns vss} {range_b} 1
 
-foreach name {xsink xmn2a xmn1 xmn2b xms2 xms3 xmw1 xmw4 xmw6 xr0 xr1 xr2 xr3} {
+foreach k {1 2 3} {
+    set line sink$k
+    set high ${line}_high
+    set dump ${line}_dump
+    wire_fet xmw${k}3 n 0.42 0.15 [list $high $line] {range} 1
+    wire_fet xmw${k}5 n 0.42 0.15 [list $high $dump] {range_b} 1
+    wire_fet xmw${k}4 p 0.42 0.15 [list $high $line] {range_b} 1
+    wire_fet xmw${k}6 p 0.42 0.15 [list $high $dump] {range} 1
+    wire_fet xmd${k}2 p 3.5 [expr {$k == 3 ? 0.4 : 0.5}] [list $dump vdd] [list $dump] 1
+}
+
+foreach name {xsink1 xsink2 xsink3 xmn2a xmn1 xmn2b xms2 xms3 xmw13 xmw15 xmw23 xmw25 xmw33 xmw35 xr0 xr1 xr2 xr3} {
     tap $name vss
+}
+foreach name {xmw14 xmw16 xmd12 xmw24 xmw26 xmd22 xmw34 xmw36 xmd32} {
+    tap $name vdd
 }
 
 # resistor segments in series
@@ -301,8 +327,10 @@ drop vss [lindex $ends 3 0] [lindex $ends 3 2]
 
 # p row wiring
 use_tracks high
-set tails [mirror_columns vdd {tail1 tail2 tail3}]
-wire_fet xtail p 1 2 $tails [mirror_gates vdd vbp vbps]
+foreach k {1 2 3} {
+    set line tail$k
+    wire_fet xtail$k p 1 2 [unit_columns vdd $line ${line}_high] [unit_gates vbp $line ${line}_high]
+}
 
 set columns [list vdd vdd]
 foreach drain {vbp vbn vbn vbp vbp vbn vbn vbp} {
@@ -314,12 +342,21 @@ wire_fet xmp p 1 2 $columns [concat vdd [lrepeat 16 vbp] vdd]
 wire_fet xms1 p 0.42 1 {start vbp} {vbn} 1
 wire_fet xms4 p 0.42 8 {kick vdd} {start} 1
 wire_fet xms5 p 0.42 1 {vbn vdd} {kick} 1
-wire_fet xmw2 p 0.42 0.15 {vbp vbps} {range_b} 1
-wire_fet xmw3 p 0.42 0.15 {vbps vdd} {range} 1
-wire_fet xmw5 p 0.42 0.15 {vbn vbns} {range_b} 1
 
-foreach name {xtail xmp xms1 xms4 xms5 xmw2 xmw3 xmw5} {
+foreach k {1 2 3} {
+    set line tail$k
+    set high ${line}_high
+    set dump ${line}_dump
+    wire_fet xmw${k}1 n 0.42 0.15 [list $high $line] {range} 1
+    wire_fet xmw${k}2 n 0.42 0.15 [list $high $dump] {range_b} 1
+    wire_fet xmd${k}1 n 1.75 2 [list $dump vss] [list $dump] 1
+}
+
+foreach name {xtail1 xtail2 xtail3 xmp xms1 xms4 xms5} {
     tap $name vdd
+}
+foreach name {xmw11 xmw12 xmd11 xmw21 xmw22 xmd21 xmw31 xmw32 xmd31} {
+    tap $name vss
 }
 
 # tracks, links between the two channels, port labels
