@@ -126,7 +126,7 @@ Each figure names its run and its level:
    * - offset
      - ``make offset-samples`` (``runs/offset_samples.txt``), before the sequencer, not rerun on this design
    * - thd
-     - ``make thd`` (``runs/thd.txt``), 1 kHz at 0.5 Vpp on range 0 at tt_27C_1v80, transistors and model, not rerun on this design
+     - ``make thd`` (``runs/thd.txt``), 1 kHz at 0.5 Vpp on range 0 at tt_27C_1v80, transistors at reltol=1e-4 and trtol=0.125, at half of both and with ideal switches, and the model, on the design of commit 47a5acc
    * - supply
      - ``make supply-sweep`` (``runs/supply_sweep.txt``) at trtol=1, not rerun on this design
    * - startup
@@ -136,7 +136,7 @@ The CI, down, crossings, step, typical and supply runs simulate the filter with 
 
 In the CI, gates, down, crossings and step runs each whole-filter bench finds when ready rises in its own run and opens its measurement window there. The window is 50 clocks for the response, 100 clocks for supply rejection, 4 clocks for the offset, 30 clocks for the swing and 50 clocks of the new range after a range change. The supply bench runs at trtol=0.5 and the others at trtol=1. In the step run, halving the step control moves every other figure by less than a tenth of its row's margin, and the supply rejection by less than 1 dB (see Supply rejection below).
 
-The typical, offset, thd, supply and startup records, and the model sweeps drawn from the typical record, date from commit 13e9413. They simulate every extracted finger as its own device, and their whole-filter benches read fixed windows counted from the start of the run, with the supply bench at trtol=1. The cells have not changed since, but these records were not rerun on this design. Their figures never enter the tables' min, typ and max.
+The typical, offset, supply and startup records, and the model sweeps drawn from the typical record, date from commit 13e9413. They simulate every extracted finger as its own device, and their whole-filter benches read fixed windows counted from the start of the run, with the supply bench at trtol=1. These records were not rerun on this design. Their figures never enter the tables' min, typ and max.
 
 .. list-table::
    :header-rows: 1
@@ -237,13 +237,13 @@ Response
    * - THD
      - 1 kHz, 0.5 Vpp, range 0, tt_27C_1v80
      -
-     - -73.5
+     - -72.5
      -
      - dB
      -
-     - thd, all fingers
+     - thd
 
-At tt_27C_1v80 the CI run reads +0.018 dB (range 0) and +0.015 dB (range 1) of gain error, and 37.29 dB and 37.31 dB of attenuation. The model reads +0.005 dB (range 0) and +0.009 dB (range 1) above the transistors there. Both ladder figures are gains from the input, and the built ratios give +0.084 dB at DC. The model's THD is far below the transistors' (thd record, not rerun on this design), because its only nonlinearity is the op-amps' DC transfer. The transistors' distortion has not been traced, and the model's figure only bounds the op-amps' share.
+At tt_27C_1v80 the CI run reads +0.018 dB (range 0) and +0.015 dB (range 1) of gain error, and 37.29 dB and 37.31 dB of attenuation. The model reads +0.005 dB (range 0) and +0.009 dB (range 1) above the transistors there. Both ladder figures are gains from the input, and the built ratios give +0.084 dB at DC. The model's THD is far below the transistors' (thd record), because its only nonlinearity is the op-amps' DC transfer, so the model's figure only bounds the op-amps' share. The transistors' distortion comes from the left-plate switches (see Distortion below).
 
 Signal range and supply
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -549,7 +549,7 @@ Distortion
 
 .. image:: thd.png
 
-THD (harmonics 2 to 5) against input amplitude, a 1 kHz tone on range 0 through the model on the block figures of tt_27C_1v80 (``make model-sweep``, ``runs/model_thd.txt``, model), with the transistors' figure at 0.5 Vpp from ``make thd`` (thd, all fingers). Neither record was rerun on this design. The model's distortion grows about 6 dB for each doubling of amplitude, as a second-order term would, and stays below -124 dB up to 1.2 Vpp. The transistors read -73.5 dB at 0.5 Vpp. That distortion does not come from the op-amps' DC transfer, and it has not been traced.
+THD (harmonics 2 to 5) against input amplitude, a 1 kHz tone on range 0 through the model on the block figures of tt_27C_1v80 (``make model-sweep``, ``runs/model_thd.txt``, model), with the transistors' figure at 0.5 Vpp from ``make thd`` (thd). The model's distortion grows about 6 dB for each doubling of amplitude, as a second-order term would, and stays below -124 dB up to 1.2 Vpp. The transistors read -72.52 dB at 0.5 Vpp, and -72.66 dB at half the step control. Their third harmonic (-75.0 dBc) comes from the transmission gates on the capacitors' left plates, whose on-resistance follows the signal: with every switch ideal it falls to -93.7 dBc and the THD to -75.83 dB. The second harmonic that is left falls as the step control tightens (-76.7 and -80.0 dBc at the two settings), so we take it as numerical.
 
 Op-amp and bias
 ---------------

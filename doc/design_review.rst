@@ -136,7 +136,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - The transistor THD of -73.5 dB was about 53 uV of harmonics fitted over five periods at trtol=1, and neither it nor the model's -135 dB was shown to measure distortion.
      - Major
      - The THD record runs ten periods from one period after ready, and ``make thd`` runs it at reltol=1e-4 with trtol=0.125, at half of both, and with every switch ideal.
-     - Open. Scratch runs at tt_27C_1v80, range 0: -75.0, -72.5, -72.3 and -71.5 dB at trtol=1, 0.5, 0.25 and 0.125, and -72.7 dB at trtol=0.0625 with reltol=5e-5. With every switch ideal -73.1 dB, with ideal op-amps -75.0 dB (shorter records), so the mechanism is not named. The ``make thd`` record was not completed, and the pending list carries it.
+     - ``make thd`` (``runs/thd.txt``, tt_27C_1v80, range 0, design of commit 47a5acc): -72.52 dB at the control and -72.66 dB at half of it (both pairs also in ``runs/step_control.txt``), against -134.8 dB on the model. With every switch ideal -75.83 dB, and the third harmonic falls from -75.0 to -93.7 dBc, so the left-plate transmission gates set the figure (failure notes, transistor distortion from the signal switches).
    * - T4
      - The response command ran its block deck and the whole filter at the same time, so each worker held two ngspice threads.
      - Minor

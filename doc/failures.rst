@@ -128,7 +128,10 @@ Open-loop DC sweeps in the block runs
    The model's op-amp figures first came from an open-loop DC sweep of each op-amp, which needed gmin stepping at every point and made the block run cost 805 to 1005 s of CPU. ``benches/blocks.sp`` now takes the open-loop gain at three output levels (0 and ±0.3 V from agnd) and fits the DC transfer to them, and the slew steps have 50 ns edges, because 5 ns edges stalled the transient at ff_85C_1v98. The block run then costs about 150 s.
 
 Model distortion far below the transistors'
-   At tt_27C_1v80 on range 0, 1 kHz at 0.5 Vpp reads -134.8 dB of THD on the model and -73.5 dB on the transistors (``make thd``, ``runs/thd.txt``). The model's only nonlinearity is the op-amps' DC transfer, so the transistors' distortion comes from elsewhere (the switches, the prefilter's poly resistor or the sampling edges). It has not been traced, and the model's THD is only a bound on the op-amps' share. Both meet the -60 dB stretch row. On the merged design over ten periods from one period after ready, scratch runs read -75.0, -72.5, -72.3 and -71.5 dB at trtol=1, 0.5, 0.25 and 0.125, -73.1 dB with every switch ideal and -75.0 dB with every op-amp an ideal amplifier, so neither block alone sets the figure.
+   At tt_27C_1v80 on range 0, 1 kHz at 0.5 Vpp reads -134.8 dB of THD on the model and -72.5 dB on the transistors (``make thd``, ``runs/thd.txt``). The model's only nonlinearity is the op-amps' DC transfer, so it only bounds the op-amps' share. The transistors' figure is set by the signal switches (next entry). An earlier record of -73.5 dB came from five periods at trtol=1 and the default reltol, where each harmonic moved by 4 to 6 dB with the setting.
+
+Transistor distortion from the signal switches
+   The transistors' distortion of 1 kHz at 0.5 Vpp (tt_27C_1v80, range 0) is set by the transmission gates on the capacitors' left plates, which connect vin, o1, o2 and out to the array. ``make thd`` (``runs/thd.txt``, on the design of commit 47a5acc, with the op-amps and bias extracted and merged, other cells schematic) reads -72.52 dB of THD at the output with ``reltol=1e-4`` and ``trtol=0.125``, and -72.66 dB at half of both, over ten periods from one period after ready. The third harmonic leads at -75.0 dBc (-73.9 at half the control), beside -76.7 dBc of second. The prefilter output carries -97.8 dB, so the prefilter is not the cause. The same deck with every switch ideal (``ideal_switches=1``, 5 kOhm and no channel charge) reads -75.83 dB, with the third harmonic down to -93.7 dBc. A scratch run with only the left-plate gates ideal (trtol=0.25, reltol=1e-4, nine periods) read -96.1 dBc of third harmonic. We think the right-plate switch's channel charge divides between the summing node and the left plate through the left-plate gate, whose on-resistance follows the signal. What is left is a second harmonic that falls as the control tightens (-72.8 dBc at the output at the default reltol and trtol=0.125 in a scratch run, then -76.7 and -80.0 dBc at the two settings above), so we take it as numerical. Left-plate gates with a flatter on-resistance (wider devices, with the n and p conductances balanced around agnd) or a slower falling edge on p1 and p2 should lower the third harmonic, but neither has been run.
 
 Model stopband below the transistors'
    The model read 0.7 to 1.3 dB less attenuation at 2.7904 fe than the transistors at every corner (0.11 to 0.78 dB in the CI run of commit 5175003, with windows after ready and the merged op-amps), while its passband gain agrees within 0.015 dB. The model has no op-amp input capacitance and takes the prefilter capacitance from the measured pole. This has not been traced, because no row is set on the model's stopband.

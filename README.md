@@ -66,7 +66,7 @@ The op-amps and the bias are drawn in Magic. The whole-filter benches simulate t
 
 The supply deck runs at `trtol=0.5`, where it agrees with half of that setting within 1 dB (`make step-control`, `runs/step_control.txt`: 51.90 against 52.13 dB at ff_85C_1v98 on range 0, the row's least margin, 60.52 against 59.80 dB at ss_n40C_1v62 on range 1 and 61.48 against 61.93 dB on range 0). At `trtol=1` the same deck read 52.5 and 58.5 dB there, and a numerical tone of that kind adds to the true one as a vector, so an unconverged figure is no bound either way. The other whole-filter decks keep `trtol=1`, which agrees with half of it within a tenth of each row's margin (the same file: passband +0.0468 against +0.0476 dB at ff_85C_1v98, range 0, attenuation 36.729 against 36.778 dB on range 1, offset samples within 0.25 mV, swing margin within 0.0011 V, range change within 0.0005 dB).
 
-The model's THD is far below the transistors', and the transistors' figure is not yet a converged measurement. `runs/thd.txt` still holds the earlier record (−134.8 dB on the model, −73.5 dB on the transistors at trtol=1 over five periods, before the merged extraction and the windows after ready). Scratch runs of the THD deck on this design at tt_27C_1v80, range 0, over ten periods from one period after ready, read −75.0, −72.5, −72.3 and −71.5 dB on the transistors at trtol=1, 0.5, 0.25 and 0.125, and −72.7 dB at trtol=0.0625 with reltol=5e-5. Shorter scratch records at trtol=0.5 read −73.1 dB with every switch ideal and −75.0 dB with every op-amp an ideal amplifier, so neither the switches nor the op-amps alone set the figure, and its mechanism is not named yet. `make thd` now runs the deck at reltol=1e-4 with trtol=0.125, at half of both, and with every switch ideal; those runs did not finish here, and the pending list carries the row. The capacitor-ratio fault (the coupling capacitor one unit short) is aimed at the function_typical row, which runs at one corner. It takes the transistors' attenuation at tt_27C_1v80 to 29.13 dB (range 0) and 29.12 dB (range 1) and fails that row, and the model's attenuation moves with it to 29.70 and 29.79 dB (CI fault run), while model_agreement stays met, because the model reads the same slipped ratios.
+The model's THD is far below the transistors', because its only nonlinearity is the op-amps' DC transfer. `make thd` (`runs/thd.txt`, tt_27C_1v80, range 0, 1 kHz at 0.5 Vpp, ten periods from one period after ready, op-amps and bias extracted and merged, other cells schematic, design of commit 47a5acc) reads −72.52 dB on the transistors at reltol=1e-4 and trtol=0.125, and −72.66 dB at half of both, against −134.8 dB on the model. The third harmonic (−75.0 dBc) comes from the transmission gates on the capacitors' left plates: with every switch ideal the record reads −75.83 dB and the third harmonic falls to −93.7 dBc (failure notes, transistor distortion from the signal switches). Both figures meet the −60 dB stretch row, which is set on the model. The capacitor-ratio fault (the coupling capacitor one unit short) is aimed at the function_typical row, which runs at one corner. It takes the transistors' attenuation at tt_27C_1v80 to 29.13 dB (range 0) and 29.12 dB (range 1) and fails that row, and the model's attenuation moves with it to 29.70 and 29.79 dB (CI fault run), while model_agreement stays met, because the model reads the same slipped ratios.
 
 
 The drawn cells pass DRC (KLayout and Magic) and LVS in `signoff run signoff/opamp.toml`:
