@@ -31,9 +31,10 @@ update-schematics: schematics
 
 # layouts drawn in Magic with the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := bias opamp opamp3
+LAYOUT_CELLS := bias opamp opamp3 capacitors
+MERGED_CELLS := bias opamp opamp3
 gds: $(LAYOUT_CELLS:%=build/layout/%.gds)
-layout: gds $(LAYOUT_CELLS:%=build/merged/%.spice)
+layout: gds $(MERGED_CELLS:%=build/merged/%.spice) build/extracted/capacitors.spice
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
@@ -45,6 +46,11 @@ build/merged/%.spice: build/layout/%.gds build/cells/%.spice tools/merge_fingers
 	@mkdir -p build/merged
 	signoff extract signoff/opamp.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	$(TCLSH) tools/merge_fingers.tcl build/extracted/$*.spice $@
+
+# The capacitor array has no fingers to merge, so signoff's own extraction is used as it is.
+build/layout/capacitors.gds: layout/capacitors.tcl cells/capacitors.cir
+build/extracted/capacitors.spice: build/layout/capacitors.gds build/cells/capacitors.spice
+	signoff extract signoff/capacitors.toml capacitors > build/layout/capacitors.extract.log 2>&1 || { cat build/layout/capacitors.extract.log; exit 1; }
 
 # both op-amps from one script, sized from their netlists
 build/layout/opamp.gds build/layout/opamp3.gds: build/layout/%.gds: layout/opamp.tcl cells/%.cir
@@ -64,6 +70,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: cells schematics layout
 	$(TCLSH) tests/all.tcl
 	$(TCLSH) tools/ladder.tcl build/cells/capacitors.spice
+	$(TCLSH) tools/ladder.tcl build/extracted/capacitors.spice
 	@echo "signoff/pending:"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
@@ -213,6 +220,7 @@ doc/%_schematic.png: cells/%.sch
 LAYOUT_PNG_WIDTH_bias := 1400
 LAYOUT_PNG_WIDTH_opamp := 900
 LAYOUT_PNG_WIDTH_opamp3 := 900
+LAYOUT_PNG_WIDTH_capacitors := 1600
 doc/%_layout.png: build/layout/%.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py $< $@ $(LAYOUT_PNG_WIDTH_$*)
 

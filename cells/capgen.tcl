@@ -79,20 +79,49 @@ foreach {name bottom top units note} $capacitors {
 }
 set capacitors $scaledCapacitors
 
+# A fraction rides on one carrier device that also takes one whole unit, drawn as the
+# rectangle whose grown sides (W + 0.15, L + 0.15) give it the unit's perimeter-to-area
+# ratio. The kit moves its area and edge terms apart between corners, and a smaller
+# square or a cut-down unit would move against the whole units (C31 by 1% at ff).
+# The sides snap to 0.01 um, and the pair kept is the one whose capacitance is
+# nearest while the kit's edge term moves by up to 0.1 um either way.
+proc carrier {units unitSide edge} {
+    set side [expr {$unitSide + $edge}]
+    set area [expr {$units * $side * $side}]
+    set spread [expr {sqrt($units * $units - $units)}]
+    set short [expr {$side * ($units - $spread) - $edge}]
+    set best {}
+    for {set step -20} {$step <= 20} {incr step} {
+        set width [expr {round($short * 100.0 + $step) / 100.0}]
+        set length [expr {round(($area / ($width + $edge) - $edge) * 100.0) / 100.0}]
+        set areaError [expr {($width + $edge) * ($length + $edge) - $area}]
+        set edgeError [expr {$width + $length + 2 * $edge - 2 * $units * $side}]
+        set error [expr {abs($areaError) + 0.1 * abs($edgeError)}]
+        if {$best eq "" || $error < [lindex $best 2]} {
+            set best [list $width $length $error]
+        }
+    }
+    return [lrange $best 0 1]
+}
+
 puts "* ladder capacitor array (typed out by cells/capgen.tcl)"
 puts "* weights [format %.4f $weightV] (V1, V3), [format %.4f $weightI] (I2), coupling [format %.4f $coupling]"
 puts "* states scaled by [format %.4f [lindex $factors 0]] (V1) and [format %.4f [lindex $factors 1]] (I2)"
-puts ".subckt capacitors s1 o1 o3 r1 a_in a_d1 a_12 s2 o2 r2 a_21 a_23 s3 r3 a_32 a_d3"
+puts "* The drawn array's dummy units, both plates shorted, sit on vss."
+puts ".subckt capacitors s1 o1 o3 r1 a_in a_d1 a_12 s2 o2 r2 a_21 a_23 s3 r3 a_32 a_d3 vss"
 foreach {name bottom top units note} $capacitors {
     puts "* [format %.3f $units] units, $note"
     set whole [expr {int($units + 1e-6)}]
     set fraction [expr {$units - $whole}]
+    if {$fraction > 0.005} {
+        incr whole -1
+    }
     for {set index 1} {$index <= $whole} {incr index} {
         puts "XC${name}_$index $top $bottom sky130_fd_pr__cap_mim_m3_1 W=$unitSide L=$unitSide MF=1 \$ unit"
     }
     if {$fraction > 0.005} {
-        set length [expr {($unitSide + $edge) * $fraction - $edge}]
-        puts "XC${name}_x $top $bottom sky130_fd_pr__cap_mim_m3_1 W=$unitSide L=[format %.3f $length] MF=1 \$ [format %.3f $fraction] of a unit, same width"
+        lassign [carrier [expr {1 + $fraction}] $unitSide $edge] width length
+        puts "XC${name}_x $top $bottom sky130_fd_pr__cap_mim_m3_1 W=[format %.2f $width] L=[format %.2f $length] MF=1 \$ carrier of [format %.3f [expr {1 + $fraction}]] units at the unit's perimeter-to-area ratio"
     }
 }
 puts ".ends"

@@ -24,7 +24,7 @@ xamp2 vdd vss agnd s2 o2 tail2 sink2 opamp
 xamp3 vdd vss agnd s3 out tail3 sink3 opamp3
 
 * capacitor array
-xcaps s1 o1 out r1 a_in a_d1 a_12 s2 o2 r2 a_21 a_23 s3 r3 a_32 a_d3 capacitors
+xcaps s1 o1 out r1 a_in a_d1 a_12 s2 o2 r2 a_21 a_23 s3 r3 a_32 a_d3 vss capacitors
 
 * integrator 1, integrates on p2
 * The right-plate switches carry their dummies on the side that later reaches the summing node.

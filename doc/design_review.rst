@@ -122,6 +122,16 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - Major
      - Indirect compensation through the cascode node was tried and was unstable (-120 to -144 degrees on range 1), so the Miller design with its nulling device stays. The supply bench also runs at fc - fe/2 with the folded tone fitted, printed as the stretch row ``supply_rejection_folded``.
      - Loop bench on the indirect variant at the three corners (scratch). In the CI run of commit ca29325: ``supply_rejection_folded`` 28.99 dB (tt_27C_1v80, range 1) and ``supply_rejection_100k`` 34.36 to 37.51 dB.
+   * - R21
+     - Magic's extraction gives the MIM's top plate no capacitance rule and orders it after metal 5, so a metal-4 wire over a unit is extracted as coupling to the unit's bottom plate, which the top plate shields in silicon, and the real coupling to the top plate is never extracted. One 0.3 um summing-node wire across a C31 unit reads +1.2% (about 0.34 dB at 2.7904 fe) that does not exist.
+     - Major
+     - The array is drawn (``layout/capacitors.tcl``) in pairs of columns whose units share one top-plate net, with that net's metal-4 trunk in the 3 um gap between the pair's MIM sides. Every unit has the same 1 um top-plate strap to its trunk, and a carrier one widened by its share of units. The bottom plates run out on metal 3 to metal-2 trunks on the contact side and meet on metal-3 buses under the array, while the summing trunks meet above it, so no wire runs over another net's unit and no driven wire crosses a summing trunk. The dummy ring and the spare cells sit on vss. Couplings onto a MIM's top plate are still not extracted, so the array's row holds what the extraction sees.
+     - ``signoff run signoff/capacitors.toml``: DRC and LVS pass, and the row ``ratio_error`` (``benches/capacitors.sp``, every driven net's capacitance into each integrator against the typed-out array, the integrating capacitor scaled to its typed value) reads 0.151 fF at ff_85C_1v98, 0.105 fF at tt_27C_1v80 and 0.042 fF at ss_n40C_1v62 against 0.25 fF. The same deck on that extraction with 0.78 fF added between s3 and o1 read 0.78 fF (tt_27C_1v80) and 0.92 fF (ff_85C_1v98), and with one unit of Cf1 moved onto o3 53.9 fF (scratch ngspice runs).
+   * - R24
+     - The kit moves the MIM's area and edge terms apart between corners (1.778 fF/um² with 0.055 um of edge growth at cap low, 2.231 fF/um² and 0.245 um at cap high). A fraction drawn as a short unit of the same width has more edge for its area, so C31 moves against its integrating capacitor, and the ladder check of the earlier array read 36.24 and 35.66 dB at 2.7904 fe with the cap-high and cap-low terms against 35.95 dB (scratch, ``tools/ladder.tcl``'s reader at each corner's terms).
+     - Major
+     - ``cells/capgen.tcl`` puts each fraction on one carrier device that also takes a whole unit, drawn as the rectangle whose grown sides give it the unit's perimeter-to-area ratio, for example C31 as one carrier of 3.22 by 9.57 um. A smaller square or a cut-down unit cannot keep that ratio, and whole units of a quarter of the unit would still round C31 by 4.6% with four times the devices. The generator's bottom-plate contact runs along a carrier's whole long side and couples its plates about 0.06 fF per um beyond a unit's share, so the array draws each carrier that much short, under 0.5% of its length and inside LVS's 1%.
+     - Ladder check of the typed-out array: 35.953 dB at 2.7904 fe (35.952 dB before the carriers), and 35.951 and 35.962 dB with the cap-high and cap-low terms (scratch). On the extracted array with its wiring (``make check``): 35.927 dB. The row ``ratio_error`` runs at the three corners of ``signoff/capacitors.toml``, whose cap-high and cap-low models move the carriers with the units (0.042 and 0.151 fF).
    * - T1
      - The supply deck ran at trtol=1, which read 52.0 dB at ss_n40C_1v62 on range 0 where trtol=0.5 and 0.25 read 59.8 and 59.1 dB. A numerical tone adds to the true one as a vector, so that figure was no bound in either direction.
      - Major

@@ -147,5 +147,27 @@ test ladder-16 {scaling only the feedback moves the response} -body {
     ladder::check_unchanged $capacitors $wrong
 } -returnCodes error -match glob -result {response at * fe moved by *}
 
+# extracted netlists: wiring between two role nets adds to that role
+set extracted [file join $root tests cases capacitors_extracted.spice]
+
+test ladder-17 {plain capacitors add to their role, in farads or with a suffix} -body {
+    set capacitors [ladder::read_capacitors $extracted]
+    list [near [dict get $capacitors C31] [expr {2.0 * 5.0 * 5.0 + 1.5 + 0.5}] 1e-9] \
+        [near [dict get $capacitors C13] 50.0 1e-9] \
+        [near [dict get $capacitors Cf1] [expr {2.0 * 24.58 * 24.58}] 1e-9]
+} -result {1 1 1}
+
+test ladder-18 {an unreadable wiring capacitance is an error} -body {
+    set channel [open $extracted]
+    set text [read $channel]
+    close $channel
+    regsub -line {^C1 o1 s3 0.5f$} $text {C1 o1 s3 0.5x} text
+    set path [file join $scratch wiring.spice]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    ladder::read_capacitors $path
+} -returnCodes error -match glob -result {*C1: unparsable capacitance 0.5x}
+
 file delete -force $scratch
 cleanupTests

@@ -73,7 +73,7 @@ proc ladder::det3 {m} {
     return $total
 }
 
-# Sum of MIM capacitance (fF) per unordered net pair, from a flat netlist
+# Sum of MIM and plain capacitance (fF) per unordered net pair, from a flat netlist
 proc ladder::read_capacitors {path} {
     variable model
     variable density
@@ -104,6 +104,19 @@ proc ladder::read_capacitors {path} {
         regsub {\s[$;].*} $line {} line
         regsub -all {\s*=\s*} $line = line
         set words [regexp -all -inline {\S+} $line]
+
+        # plain capacitors, as an extraction writes its wiring, count at their value
+        if {[string match -nocase C* [lindex $words 0]] && [llength $words] == 4} {
+            lassign $words name top bottom text
+            set value [farads_to_ff $path $name $text]
+            set key [lsort [list $top $bottom]]
+            if {[dict exists $pairs $key]} {
+                set value [expr {[dict get $pairs $key] + $value}]
+            }
+            dict set pairs $key $value
+            continue
+        }
+
         if {[string tolower [lindex $words 3]] ne $model} {
             continue
         }
@@ -140,6 +153,18 @@ proc ladder::read_capacitors {path} {
         dict set pairs $key $value
     }
     return [capacitors_by_role $path $pairs]
+}
+
+# a SPICE capacitance (1.2e-15, 1.2f, 0.3p) in fF
+proc ladder::farads_to_ff {path name text} {
+    set scales {f 1.0 p 1e3 n 1e6 u 1e9 m 1e12}
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)f?$} $text -> number suffix]} {
+        error "$path: $name: unparsable capacitance $text"
+    }
+    if {$suffix eq ""} {
+        return [expr {$number * 1e15}]
+    }
+    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
 }
 
 proc ladder::capacitors_by_role {path pairs} {
