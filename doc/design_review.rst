@@ -122,6 +122,11 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - Major
      - Indirect compensation through the cascode node was tried and was unstable (-120 to -144 degrees on range 1), so the Miller design with its nulling device stays. The supply bench also runs at fc - fe/2 with the folded tone fitted, printed as the stretch row ``supply_rejection_folded``.
      - Loop bench on the indirect variant at the three corners (scratch). In the CI run of commit ca29325: ``supply_rejection_folded`` 28.99 dB (tt_27C_1v80, range 1) and ``supply_rejection_100k`` 34.36 to 37.51 dB.
+   * - R20
+     - A series switch in each high-range unit's source still draws 13 to 17 fC from vbp as it closes at ss_n40C_1v62, a step of 36 to 48 mV on about 0.35 pF, and the core falls to 0.35 to 0.47 of its current for about 20 ns. A drain switch does the same on the step to range 0.
+     - Major
+     - Each line's seven high-range units always conduct into one drain node, which a pair of switches steers to the line on range 1 and to a dump on range 0. Each dump is a diode at seven eighths of the op-amp device that takes the line, so it sits at the line's range 1 voltage. The tail switches are nfet_01v8_lvt, and each sink switch is an nfet_01v8_lvt beside a pfet_01v8 so that it conducts at both ends of the supply range. Range 0 draws about 9 uA more, and range 1 is unchanged.
+     - Row ``range_settle`` as for T5. Bias current at tt_27C_1v80, extracted: 11.4 uA on range 0 against 2.3 uA before, 4.85 uA on range 1 as before. Response at tt_27C_1v80, range 1: 37.36 dB, +0.016 dB and 0.2155 mW. ``signoff run signoff/opamp.toml``: DRC and LVS of the steered bias, phase margin 62.06 degrees worst.
    * - R21
      - Magic's extraction gives the MIM's top plate no capacitance rule and orders it after metal 5, so a metal-4 wire over a unit is extracted as coupling to the unit's bottom plate, which the top plate shields in silicon, and the real coupling to the top plate is never extracted. One 0.3 um summing-node wire across a C31 unit reads +1.2% (about 0.34 dB at 2.7904 fe) that does not exist.
      - Major
@@ -157,11 +162,6 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - Major
      - The units' gates sit on vbp and vbn on both ranges, and the range steers their drains instead (R20). The start-up bench also steps the range of a running copy both ways and prints ``range_settle_us``, which our own row ``range_settle`` holds to 2 us at every corner on both orders of the steps.
      - ``signoff sim signoff/filter.toml startup`` at each corner, bias and op-amps extracted and merged: 1.85 us worst (ss_n40C_1v62, step to range 0), 0.40 us for the step to range 1, where the earlier bias read 14.1 us.
-   * - R20
-     - A series switch in each high-range unit's source still draws 13 to 17 fC from vbp as it closes at ss_n40C_1v62, a step of 36 to 48 mV on about 0.35 pF, and the core falls to 0.35 to 0.47 of its current for about 20 ns. A drain switch does the same on the step to range 0.
-     - Major
-     - Each line's seven high-range units always conduct into one drain node, which a pair of switches steers to the line on range 1 and to a dump on range 0. Each dump is a diode at seven eighths of the op-amp device that takes the line, so it sits at the line's range 1 voltage. The tail switches are nfet_01v8_lvt, and each sink switch is an nfet_01v8_lvt beside a pfet_01v8 so that it conducts at both ends of the supply range. Range 0 draws about 9 uA more, and range 1 is unchanged.
-     - Row ``range_settle`` as for T5. Bias current at tt_27C_1v80, extracted: 11.4 uA on range 0 against 2.3 uA before, 4.85 uA on range 1 as before. Response at tt_27C_1v80, range 1: 37.36 dB, +0.016 dB and 0.2155 mW. ``signoff run signoff/opamp.toml``: DRC and LVS of the steered bias, phase margin 62.06 degrees worst.
    * - T6
      - The input pair's and the mirror's rows ended on drain columns. Both end dummies shared a drain of device a and had their gates on it, so x1 carried 8 drain columns against 5 on x2 and both dummy gates, and the mirror's dummy gates sat on d1, the mirror-pole node. LVS and the extracted phase margin do not see this, and it adds to the x1 and x2 imbalance that the supply path through the input devices depends on.
      - Minor
