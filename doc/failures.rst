@@ -168,3 +168,6 @@ Edge times read high
 
 Tone fit window
    A window closed at both ends counts one sample twice, which leaked 0.009 dB between two orthogonal tones. The window is half-open and shifted by half a sample.
+
+Capacitor-ratio fault against the drawn array
+   The planted capacitor-ratio bug used to type the coupling k31 as two units before state scaling. With the array drawn, that also rescales integrators 1 and 2, and the fixed floor plan of ``layout/capacitors.tcl`` cannot hold the result (the carrier of Cf1 grows past its two rows), so the fault's build stopped before any row ran. The bug now types k31 at twice its scaled value and draws the extra unit and the longer carrier in the array's free slots, which leaves every other capacitor as built. The ladder check on the extracted faulted array reads 29.07 dB at 2.7904 fe (scratch build of the patched copy).
