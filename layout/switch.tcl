@@ -71,82 +71,91 @@ proc center {name} {
 }
 
 # The ring's contact strip lies 0.265 um inside the device's bounding box.
-proc tap {name net} {
+proc tap {name net side} {
     global device
     lassign $device($name) x1 y1 x2 y2
-    set x [expr {$x1 + 0.265}]
-    set y [expr {($y1 + $y2) / 2}]
+    if {$side eq "left"} {
+        set x [expr {$x1 + 0.265}]
+        set y [expr {($y1 + $y2) / 2}]
+    } else {
+        set x [expr {$x1 + 0.48}]
+        set y [expr {$y2 - 0.265}]
+    }
     pad viali $x $y 0.17 0.17
     drop $net $x $y
 }
 
-# Each device is one diffusion of three fingers, columns a b b a with the
-# dummy in the middle, so both main fingers see the dummy on one side and
-# the ring on the other. The b columns and the dummy are side b.
-set columns {a b b a}
+# The dummy's outer column joins its inner one on first metal below the
+# diffusion, so that side b needs one drop fewer past the ring.
+proc connect_columns {cx y pitch} {
+    global columns
+    set k 0
+    foreach net $columns {
+        drop $net [expr {$cx + ($k - 1.5) * $pitch}] $y
+        incr k
+    }
+    rect metal1 [expr {$cx + 0.5 * $pitch - 0.13}] [expr {$y - 0.4}] [expr {$cx + 1.5 * $pitch + 0.13}] [expr {$y - 0.15}]
+}
 
-# n device left, p device right in its own well
-set x [place xn sky130_fd_pr__nfet_01v8_lvt 0 w 0.42 l 0.15 nf 3] ;# M1 as the outer fingers, its half-size dummy M3 between them on one diffusion
-set x [place xp sky130_fd_pr__pfet_01v8_lvt [expr {$x + 0.5}] w 0.42 l 0.35 nf 3] ;# M2 as the outer fingers, its dummy M4 between, at the shortest LVT length
+# On the right-plate switches side a is the summing node, so whatever it
+# couples to vdd or to a clock line lands on the integrating capacitor
+# (2 fF on 0.77 pF is about -52 dB of supply rejection). Each device is one
+# diffusion of three fingers with columns b a b b. The main fingers share
+# the one a column in the middle, which keeps a away from the ring and
+# halves its junction to the n-well, and the dummy takes the last finger.
+set columns {b a b}
+
+# n device left, p device right in its own well, every gate contact above
+# the diffusion
+# At 0.15 um the generator would alternate the gate contacts above and
+# below the diffusion. We stretch the finger pitch to 0.6 um instead, so
+# that all three fit above it and no gate line comes near the a drops.
+set x [place xn sky130_fd_pr__nfet_01v8_lvt 0 w 0.42 l 0.15 nf 3 min_allc 0 min_effl 0.305] ;# M1 as fingers 1 and 2 around a, its half-size dummy M3 as finger 3
+set x [place xp sky130_fd_pr__pfet_01v8_lvt [expr {$x + 0.5}] w 0.42 l 0.35 nf 3] ;# M2 as fingers 1 and 2 around a, its dummy M4 as finger 3, at the shortest LVT length
 set right $x
 set top [expr {max([lindex $device(xn) 3], [lindex $device(xp) 3])}]
+set bottom [expr {min([lindex $device(xn) 1], [lindex $device(xp) 1])}]
 
-# Side b runs alone below the devices, beside vss only, and side a above
-# them, with vdd between it and the gates. A wire from b to a or to a gate
-# would couple a plate or a clock into the summing node while the switch
-# is open.
+# Gates and vdd come in from above. Below the devices the vss track runs
+# first, then a, then b, so a's trunk lies over the substrate clear of
+# the n-well, with vss between it and everything that moves with vdd.
 set track_pitch 0.7
 set k 0
-foreach net {b vss} {
-    set track($net) [expr {-0.5 - $k * $track_pitch}]
+foreach net {vss a b} {
+    set track($net) [expr {$bottom - 0.5 - $k * $track_pitch}]
     incr k
 }
 set k 0
-foreach net {a vdd on on_b} {
+foreach net {vdd on on_b} {
     set track($net) [expr {$top + 0.5 + $k * $track_pitch}]
     incr k
 }
 
 # n device
-# At 0.15 um the generator stretches the finger pitch to 0.48 um and puts
-# the gate contacts of the outer fingers below the diffusion and of the
-# middle finger above it.
+# The diffusion sits 0.155 um below the ring's centre and the gate
+# contacts 0.485 um above the diffusion's centre. The gate vias sit 30 nm
+# above their contacts to clear the columns' first metal.
 lassign [center xn] cx cy
-set pitch 0.48
-set k 0
-foreach net $columns {
-    drop $net [expr {$cx + ($k - 1.5) * $pitch}] $cy
-    incr k
+set pitch 0.6
+set mid [expr {$cy - 0.155}]
+connect_columns $cx $mid $pitch
+foreach net {on on on_b} offset {-1 0 1} {
+    drop $net [expr {$cx + $offset * $pitch}] [expr {$mid + 0.515}]
 }
+tap xn vss left
 
-# Outer gates are joined under the diffusion and leave beyond the last
-# column, clear of the column drops.
-set gate_y [expr {$cy - 0.485}]
-set exit [expr {$cx + 1.5 * $pitch + 0.425}]
-rect metal1 [expr {$cx - $pitch - 0.145}] [expr {$gate_y - 0.115}] [expr {$exit + 0.13}] [expr {$gate_y + 0.115}]
-drop on $exit $gate_y
-
-# The dummy's gate contact sits above the diffusion; its via is moved up
-# to keep clear of the b columns.
-drop on_b $cx [expr {$cy + 0.54}]
-tap xn vss
-
-# p device: every gate contact above the diffusion, which sits 0.18 um
-# below the centre
-# The outer gate vias sit 35 nm in from their contacts to clear the drops
-# of the a columns beside them.
+# p device
+# The diffusion sits 0.18 um below the ring's centre and the gate
+# contacts 0.53 um above the diffusion's centre.
 lassign [center xp] cx cy
 set pitch 0.64
 set mid [expr {$cy - 0.18}]
-set k 0
-foreach net $columns {
-    drop $net [expr {$cx + ($k - 1.5) * $pitch}] $mid
-    incr k
+connect_columns $cx $mid $pitch
+foreach net {on_b on_b on} offset {-1 0 1} {
+    drop $net [expr {$cx + $offset * $pitch}] [expr {$mid + 0.53}]
 }
-foreach net {on_b on on_b} offset {-0.605 0 0.605} {
-    drop $net [expr {$cx + $offset}] [expr {$cy + 0.35}]
-}
-tap xp vdd
+# The well is tapped on the ring's top side, away from the b drops.
+tap xp vdd top
 
 # tracks across the cell and port labels at their left ends
 set left -0.4
