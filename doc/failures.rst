@@ -115,6 +115,23 @@ Bias restart at every change to range 1
 Switch, clock generator and prefilter
 -------------------------------------
 
+Drawn switch coupling into the summing node
+   Once the whole-filter benches simulated the switch from Magic's extraction, the supply bench read 48.65 dB at ss_n40C_1v62 on range 1, against 56.50 dB with the schematic switch, and 51.02 dB at ff_85C_1v98 on range 0. On the right-plate switches (xr1_s, xr2_s and xr3_s) side a is the summing node, so any charge that a takes from vdd or from a clock line lands on the integrating capacitor, and 2 fF on 0.77 pF is about -52 dB. The first drawing put a on the outer columns of each device, next to the p device's ring, and ran a's trunk across the top of the cell over the n-well, beside the vdd track and under every gate drop.
+
+   Each device now has its columns in the order b a b b, so the two main fingers share one a column in the middle and the dummy takes the last finger. Gates and vdd come in from above. Below the devices the vss track runs first, then a, then b, so a's trunk lies over the substrate with vss between it and the devices. The n device's finger pitch is stretched to 0.6 um so that all its gate contacts fit above the diffusion, where the generator would otherwise alternate them. The n-well is the one the generator draws around the p device and its ring, and it is tapped on the ring's top side. Magic's extraction (``signoff extract signoff/switch.toml switch``) gives these wiring couplings:
+
+   ========  ===========  ==========  ===========  ==========
+   To        a, before    a, after    b, before    b, after
+   ========  ===========  ==========  ===========  ==========
+   vdd       1.29 fF      0.062 fF    0.17 fF      0.26 fF
+   on        0.34 fF      0.020 fF    0.22 fF      0.077 fF
+   on_b      0.72 fF      0.032 fF    0.08 fF      0.075 fF
+   ========  ===========  ==========  ===========  ==========
+
+   The p diffusion on a also falls from 0.2436 to 0.1218 um², the schematic's figure, which halves a's junction to the well. Side b now has three columns in the well instead of two, so its coupling to vdd rose. The right plate is returned to agnd every clock, so only the ripple's change during one phase reaches the integrator, about 24 dB less than the same coupling on a at fe/2. ``signoff run signoff/switch.toml`` passes DRC, LVS and the on-resistance row (42.1 kOhm worst, at ss_n40C_1v62).
+
+   The supply bench (``signoff sim signoff/filter.toml supply --at ripple_hz=0 --at ripple_fold=0``) now reads 54.83 dB at ss_n40C_1v62 on range 1 and 55.49 dB at half the step control (``--at step_scale=0.5``). On range 0 the deck's control is not converged with the drawn switch. At tt_27C_1v80 it reads 53.22 dB against 60.53 dB at half the control, and at ff_85C_1v98 60.07 dB against 53.70 dB. The schematic switch reads 60.94 dB at tt_27C_1v80 on range 0 (scratch configuration without the switch's layout). The remaining couplings of a and b do not carry the gap to the schematic. With all six deleted from a scratch copy of the extracted netlist, ss_n40C_1v62 on range 1 read 53.30 dB, below the 54.83 dB with them in place. Every run here had the op-amps and bias extracted and merged, and every figure meets the 50 dB row.
+
 Complement skew
    The complement outputs lagged by up to 0.9 ns at turn-off. A weak predriver PMOS and a driver PMOS of 2.5 times the NMOS bring the skew to 0.05 ns at tt and 0.17 ns at ss.
 
