@@ -23,7 +23,7 @@ rsig source in 100
 set num_threads=1
 
 * step control, converged against half of it (runs/step_control.txt)
-let trtol = 0.5*step_scale
+let trtol = 0.125*step_scale
 option trtol=$&trtol
 echo "step control: trtol $&trtol"
 let step = period/20

@@ -34,7 +34,7 @@ The range sequencer (`rtl/sequencer.sv`) passes range_pin through two flops on c
 
 ## Results
 
-The op-amps and the bias are drawn in Magic. The whole-filter benches simulate their extracted netlists with each device's fingers merged (`tools/merge_fingers.tcl` on `signoff extract`), and the phase-margin row of `signoff/opamp.toml` simulates Magic's own extraction with every finger. The switches, clock generator, prefilter and capacitor array are still schematics with estimated wire loads. Range 0 is the 2 kHz edge and range 1 the 16 kHz edge. Each figure names its run:
+The op-amps, the bias, the switch and the capacitor array are drawn in Magic. The whole-filter benches simulate the op-amps and the bias from their extracted netlists with each device's fingers merged (`tools/merge_fingers.tcl` on `signoff extract`), and the switch and the array from Magic's own extraction, wiring couplings included. The phase-margin row of `signoff/opamp.toml` simulates Magic's own extraction with every finger. The clock generator and the prefilter are still schematics. Range 0 is the 2 kHz edge and range 1 the 16 kHz edge. Each figure names its run:
 
 - CI: `signoff run signoff/filter.toml` inside `.ci/run` in a clean clone of commit 5175003 on 2026-12-25, with an empty HOME. The whole-filter benches run the sequencer's RTL in Icarus through ngspice's `d_cosim`, driving kit buffer cells at transistor level, and every window opens when ready rises in the run itself.
 - opamp: `signoff run signoff/opamp.toml` in the same CI run.
@@ -62,7 +62,7 @@ The op-amps and the bias are drawn in Magic. The whole-filter benches simulate t
 | supply_rejection_100k (stretch) | ≥ 30 dB | 34.00 dB (34.00 to 37.14 dB) | ss_n40C_1v62 | 1 | filter | met, gates nothing |
 | supply_rejection_folded (our own, stretch): ripple at fc − fe/2, read at fe/2 | ≥ 50 dB | 29.13 dB (29.75 dB on range 0) | tt_27C_1v80 | 1 | filter | missed, gates nothing |
 
-"filter" is the whole filter in ngspice with the op-amps and bias extracted and merged and the switches, clock generator, prefilter and capacitor array as schematics; signoff labels these rows "on the schematic" because those four cells have no layout. "extracted" is a drawn cell alone after extraction. The range-change rows run the co-simulated sequencer like the other whole-filter benches. With the sequencer's gates at transistor level (`make range-change-gates`, `runs/range_change_gates.txt`) the same bench reads 65.40 clocks and +0.018 dB, and the change from range 1 to range 0 (`make range-change-down`, `runs/range_change_down.txt`) reads 65.43 low-range clocks at every corner and −0.008 to +0.045 dB.
+"filter" is the whole filter in ngspice with the op-amps and bias extracted and merged, the switch and the capacitor array extracted, and the clock generator and prefilter as schematics; signoff labels these rows "on the schematic" because those two cells have no layout yet. Magic gives the MIM's top plate no capacitance rule, so the array's extraction holds no coupling onto a top plate. The array runs every summing-node trunk in the gaps between units and never over another net's unit, so that no such coupling is drawn. "extracted" is a drawn cell alone after extraction. The range-change rows run the co-simulated sequencer like the other whole-filter benches. With the sequencer's gates at transistor level (`make range-change-gates`, `runs/range_change_gates.txt`) the same bench reads 65.40 clocks and +0.018 dB, and the change from range 1 to range 0 (`make range-change-down`, `runs/range_change_down.txt`) reads 65.43 low-range clocks at every corner and −0.008 to +0.045 dB.
 
 The supply deck runs at `trtol=0.5`, where it agrees with half of that setting within 1 dB (`make step-control`, `runs/step_control.txt`: 51.90 against 52.13 dB at ff_85C_1v98 on range 0, the row's least margin, 60.52 against 59.80 dB at ss_n40C_1v62 on range 1 and 61.48 against 61.93 dB on range 0). At `trtol=1` the same deck read 52.5 and 58.5 dB there, and a numerical tone of that kind adds to the true one as a vector, so an unconverged figure is no bound either way. The other whole-filter decks keep `trtol=1`, which agrees with half of it within a tenth of each row's margin (the same file: passband +0.0468 against +0.0476 dB at ff_85C_1v98, range 0, attenuation 36.729 against 36.778 dB on range 1, offset samples within 0.25 mV, swing margin within 0.0011 V, range change within 0.0005 dB).
 
