@@ -146,7 +146,7 @@ The typical, offset, supply and startup records, and the model sweeps drawn from
      - Meaning
      - Runs
    * - filter
-     - Whole filter in ngspice. The op-amps and the bias are extracted from their layouts (C only), with the parallel fingers of each device merged into one device of summed width (nf set to the finger count) by ``tools/merge_fingers.tcl``. The switches, clock generator, prefilter and capacitor array are schematics with estimated wire loads.
+     - Whole filter in ngspice. The op-amps and the bias are extracted from their layouts (C only), with the parallel fingers of each device merged into one device of summed width (nf set to the finger count) by ``tools/merge_fingers.tcl``. The switch and the capacitor array are Magic's own extraction, wiring couplings included. The clock generator and the prefilter are schematics with estimated wire loads.
      - CI, gates, down, crossings, step
    * - all fingers
      - Whole filter as above, but with every extracted finger simulated as its own device, as Magic writes it
@@ -585,4 +585,4 @@ The op-amp has an NMOS input pair in weak inversion with NMOS cascodes on both i
 
 .. image:: bias_schematic.png
 
-The layouts pass DRC in KLayout and Magic and LVS in ``signoff run signoff/opamp.toml``. The switches, the clock generator, the prefilter and the capacitor array are not drawn yet.
+The op-amps and the bias pass DRC in KLayout and Magic and LVS in ``signoff run signoff/opamp.toml``, the switch in ``signoff run signoff/switch.toml`` and the capacitor array in ``signoff run signoff/capacitors.toml``. The clock generator and the prefilter are not drawn yet.

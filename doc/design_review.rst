@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - Standard-Vt switches at agnd barely conduct at ss_n40C_1v62 (92 kOhm at 0.8 V, 436 kOhm at 0.9 V), so branches do not settle and the prefilter gate moves the pole toward 1.35 fe.
      - Blocker
      - Switches and the prefilter gate are nfet_01v8_lvt with pfet_01v8_lvt. The ladder switch is kept small for its channel charge (0.84/0.15 and 0.84/0.35), which still leaves 61 time constants in half a clock at 400 kHz.
-     - ``benches/switch_ron.sp`` at ss_n40C_1v62: 34.3 kOhm worst over 0.3 to 1.3 V. ``benches/prefilter_rc.sp``: the range gate is 1.36 kOhm worst at ss_n40C_1v62. Response at ss_n40C_1v62, range 1: gain error -0.006 dB.
+     - ``benches/switch_ron.sp`` at ss_n40C_1v62: 34.3 kOhm worst over 0.3 to 1.3 V on the schematic, 42.1 kOhm on the drawn switch (``signoff run signoff/switch.toml``, row switch_ron, at most 139 kOhm). ``benches/prefilter_rc.sp``: the range gate is 1.36 kOhm worst at ss_n40C_1v62. Response at ss_n40C_1v62, range 1: gain error -0.006 dB.
    * - R2
      - The three op-amps' supply errors reach the output in phase, a sum of 3.8 with every state of one sign, which leaves the rejection near 48.5 dB at ss.
      - Blocker
