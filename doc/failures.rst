@@ -132,6 +132,8 @@ Drawn switch coupling into the summing node
 
    The supply bench (``signoff sim signoff/filter.toml supply --at ripple_hz=0 --at ripple_fold=0``) now reads 54.83 dB at ss_n40C_1v62 on range 1 and 55.49 dB at half the step control (``--at step_scale=0.5``). On range 0 the deck's control is not converged with the drawn switch. At tt_27C_1v80 it reads 53.22 dB against 60.53 dB at half the control, and at ff_85C_1v98 60.07 dB against 53.70 dB. The schematic switch reads 60.94 dB at tt_27C_1v80 on range 0 (scratch configuration without the switch's layout). The remaining couplings of a and b do not carry the gap to the schematic. With all six deleted from a scratch copy of the extracted netlist, ss_n40C_1v62 on range 1 read 53.30 dB, below the 54.83 dB with them in place. Every run here had the op-amps and bias extracted and merged, and every figure meets the 50 dB row.
 
+   With the drawn switch and array, trtol=0.25 and 0.125 still read 53.70 and 54.73 dB at ff_85C_1v98 on range 0 and 55.49 and 54.44 dB at ss_n40C_1v62 on range 1, just over 1 dB apart. The supply deck now runs at trtol=0.125, which costs about 20% more time than trtol=0.25 because the step is mostly set by the deck's largest step of a twentieth of a clock. ``make step-control`` (``runs/step_control.txt``) reads 54.73 against 55.14 dB at ff_85C_1v98 on range 0 and 54.44 against 55.01 dB at ss_n40C_1v62 on range 1, the row's least margins. At ss_n40C_1v62 on range 0 it reads 58.17 against 56.64 dB, 1.53 dB apart, so that corner's figure is not yet a converged measurement and the pending list carries it.
+
 Complement skew
    The complement outputs lagged by up to 0.9 ns at turn-off. A weak predriver PMOS and a driver PMOS of 2.5 times the NMOS bring the skew to 0.05 ns at tt and 0.17 ns at ss.
 
