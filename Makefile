@@ -133,7 +133,7 @@ integrator: cells
 # built cells; response-typical, supply-sweep, offset-samples and model-sweep
 # rerun those tables.
 GNUPLOT := gnuplot
-PLOT_CELLS := opamp opamp3 bias
+PLOT_CELLS := opamp opamp3 bias switch capacitors
 PLOTS := doc/response.png doc/passband.png doc/supply.png doc/offset.png doc/startup.png \
 	$(PLOT_CELLS:%=doc/%_schematic.png) $(LAYOUT_CELLS:%=doc/%_layout.png) \
 	$(if $(wildcard runs/model_thd.txt),doc/thd.png)
