@@ -94,7 +94,7 @@ build/crossings/%.txt: | cells layout
 # of it, at the corner and range where its row has least margin, outside CI. The
 # range-change deck (up: from range 0 to range 1) has no range of its own.
 STEP_RUNS := response.ff_85C_1v98.0 response.ff_85C_1v98.1 supply.ff_85C_1v98.0 supply.ss_n40C_1v62.1 supply.ss_n40C_1v62.0 \
-	offset.tt_27C_1v80.0 swing.ss_n40C_1v62.1 \
+	offset.tt_27C_1v80.0 swing.ss_n40C_1v62.1 swing.ss_n40C_1v62.0 \
 	range_change.tt_27C_1v80.up
 STEP_FLAGS_supply := --at ripple_hz=0 --at ripple_fold=0
 STEP_FLAGS_offset := --samples 2

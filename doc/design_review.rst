@@ -141,7 +141,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - The supply deck ran at trtol=1, which read 52.0 dB at ss_n40C_1v62 on range 0 where trtol=0.5 and 0.25 read 59.8 and 59.1 dB. A numerical tone adds to the true one as a vector, so that figure was no bound in either direction.
      - Major
      - The supply deck runs at trtol=0.125 (0.5 until the switch and the array were drawn, when 0.25 and 0.125 still read up to 1.05 dB apart). Every whole-filter deck takes its control from ``.param step_scale``, and ``make step-control`` runs each at its CI setting and at half of it where its row has least margin.
-     - ``runs/step_control.txt``: supply 51.90 against 52.13 dB at ff_85C_1v98, range 0, where the row has least margin, and at ss_n40C_1v62 60.52 against 59.80 dB (range 1) and 61.48 against 61.93 dB (range 0), all within 1 dB. Passband at ff_85C_1v98, range 0, +0.0468 against +0.0476 dB, swing margin at ss_n40C_1v62 0.1670 against 0.1681 V, two offset samples at tt_27C_1v80, range 0, within 0.22 mV, and the range change within 0.0005 dB and 0.0001 clocks. On the drawn switch and array (same file, regenerated): supply 54.73 against 55.14 dB at ff_85C_1v98, range 0, and 54.44 against 55.01 dB at ss_n40C_1v62, range 1, the row's least margins. At ss_n40C_1v62, range 0, 58.17 against 56.64 dB is 1.53 dB apart and stays on the pending list. Passband +0.0321 against +0.0328 dB, attenuation at ff_85C_1v98, range 1, 37.068 against 37.166 dB, swing margin 0.1762 against 0.1706 V, offset samples within 0.08 mV, range change within 0.0023 dB.
+     - ``runs/step_control.txt``: supply 51.90 against 52.13 dB at ff_85C_1v98, range 0, where the row has least margin, and at ss_n40C_1v62 60.52 against 59.80 dB (range 1) and 61.48 against 61.93 dB (range 0), all within 1 dB. Passband at ff_85C_1v98, range 0, +0.0468 against +0.0476 dB, swing margin at ss_n40C_1v62 0.1670 against 0.1681 V, two offset samples at tt_27C_1v80, range 0, within 0.22 mV, and the range change within 0.0005 dB and 0.0001 clocks. On the drawn switch and array (same file, regenerated): supply 54.73 against 55.14 dB at ff_85C_1v98, range 0, and 54.44 against 55.01 dB at ss_n40C_1v62, range 1, the row's least margins. At ss_n40C_1v62, range 0, 58.17 against 56.64 dB is 1.53 dB apart and stays on the pending list. Passband +0.0321 against +0.0328 dB, attenuation at ff_85C_1v98, range 1, 37.068 against 37.166 dB, swing margin at ss_n40C_1v62 0.1734 against 0.1730 V (range 0) and 0.1762 against 0.1706 V (range 1), offset samples within 0.08 mV, range change within 0.0023 dB.
    * - T2
      - The response fit opened at clock 60, before ready rises (clock 66 on range 0 and 68 on range 1 after the harness's reset).
      - Major

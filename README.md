@@ -92,7 +92,7 @@ The offset spread grew by about a third, which has not been traced. One candidat
 
 "filter" is the whole filter in ngspice with the op-amps and bias extracted and merged, the switch and the capacitor array extracted, and the clock generator and prefilter as schematics; signoff labels these rows "on the schematic" because those two cells have no layout yet. Magic gives the MIM's top plate no capacitance rule, so the array's extraction holds no coupling onto a top plate. The array runs every summing-node trunk in the gaps between units and never over another net's unit, so that no such coupling is drawn. "extracted" is a drawn cell alone after extraction. The range-change rows run the co-simulated sequencer like the other whole-filter benches. With the sequencer's gates at transistor level (`make range-change-gates`, `runs/range_change_gates.txt`) the same bench read 65.40 clocks and +0.018 dB, and the change from range 1 to range 0 (`make range-change-down`, `runs/range_change_down.txt`) read 65.43 low-range clocks at every corner and −0.008 to +0.045 dB. Both records date from before the bias was steered and the switch and array were drawn, and were not rerun on this design.
 
-The supply deck runs at `trtol=0.125`, where it agrees with half of that setting within 1 dB at the row's least margins (`make step-control`, `runs/step_control.txt`, on this design: 54.73 against 55.14 dB at ff_85C_1v98 on range 0 and 54.44 against 55.01 dB at ss_n40C_1v62 on range 1). At ss_n40C_1v62 on range 0 the pair reads 58.17 against 56.64 dB, 1.53 dB apart, so that figure is not yet a converged measurement and the pending list carries it, although both readings meet the row. Before the switch and the array were drawn, `trtol=0.5` was enough (51.90 against 52.13 dB at ff_85C_1v98 on range 0). With them drawn, `trtol=0.5` and 0.25 read 53.22 and 60.53 dB at tt_27C_1v80 on range 0, and `trtol=0.25` and 0.125 still read up to 1.05 dB apart (failure notes, drawn switch coupling into the summing node). A numerical tone adds to the true one as a vector, so an unconverged figure is no bound either way. The other whole-filter decks keep `trtol=1`, which agrees with half of it within a tenth of each row's margin (the same file: passband +0.0321 against +0.0328 dB at ff_85C_1v98, range 0, attenuation 37.068 against 37.166 dB on range 1, offset samples within 0.08 mV, swing margin 0.1762 against 0.1706 V at ss_n40C_1v62 on range 1, range change within 0.0023 dB). The swing row's least margin is now on range 0 (0.173 V), 0.003 V below the range 1 figure where the pair was run. The distortion pair from `make thd` is in the same file, from the design of commit 47a5acc.
+The supply deck runs at `trtol=0.125`, where it agrees with half of that setting within 1 dB at the row's least margins (`make step-control`, `runs/step_control.txt`, on this design: 54.73 against 55.14 dB at ff_85C_1v98 on range 0 and 54.44 against 55.01 dB at ss_n40C_1v62 on range 1). At ss_n40C_1v62 on range 0 the pair reads 58.17 against 56.64 dB, 1.53 dB apart, so that figure is not yet a converged measurement and the pending list carries it, although both readings meet the row. Before the switch and the array were drawn, `trtol=0.5` was enough (51.90 against 52.13 dB at ff_85C_1v98 on range 0). With them drawn, `trtol=0.5` and 0.25 read 53.22 and 60.53 dB at tt_27C_1v80 on range 0, and `trtol=0.25` and 0.125 still read up to 1.05 dB apart (failure notes, drawn switch coupling into the summing node). A numerical tone adds to the true one as a vector, so an unconverged figure is no bound either way. The other whole-filter decks keep `trtol=1`, which agrees with half of it within a tenth of each row's margin (the same file: passband +0.0321 against +0.0328 dB at ff_85C_1v98, range 0, attenuation 37.068 against 37.166 dB on range 1, offset samples within 0.08 mV, swing margin 0.1734 against 0.1730 V at ss_n40C_1v62 on range 0, where the row has least margin, and 0.1762 against 0.1706 V on range 1, range change within 0.0023 dB). The distortion pair from `make thd` is in the same file, from the design of commit 47a5acc.
 
 The model's THD is far below the transistors', because its only nonlinearity is the op-amps' DC transfer. `make thd` (`runs/thd.txt`, tt_27C_1v80, range 0, 1 kHz at 0.5 Vpp, ten periods from one period after ready, op-amps and bias extracted and merged, other cells schematic, design of commit 47a5acc) reads −72.52 dB on the transistors at reltol=1e-4 and trtol=0.125, and −72.66 dB at half of both, against −134.8 dB on the model. The third harmonic (−75.0 dBc) comes from the transmission gates on the capacitors' left plates: with every switch ideal the record reads −75.83 dB and the third harmonic falls to −93.7 dBc (failure notes, transistor distortion from the signal switches). Both figures meet the −60 dB stretch row, which is set on the model. The capacitor-ratio fault (the coupling into integrator 3 typed at twice its value, with the array drawn to match) is aimed at the function_typical row, which runs at one corner. Its build redraws and extracts the array. It takes the transistors' attenuation at tt_27C_1v80 to 29.16 dB (range 0) and 29.15 dB (range 1) and fails that row, and the model's attenuation moves with it to 29.71 and 29.80 dB (CI fault run), while model_agreement stays met, because the model reads the same slipped ratios.
 
