@@ -35,7 +35,7 @@ LAYOUT_CELLS := bias opamp opamp3 switch capacitors
 MERGED_CELLS := bias opamp opamp3
 gds: $(LAYOUT_CELLS:%=build/layout/%.gds)
 layout: gds $(MERGED_CELLS:%=build/merged/%.spice) build/extracted/capacitors.spice
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	LAYOUT_GDS=$@ $(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
@@ -53,7 +53,7 @@ build/extracted/capacitors.spice: build/layout/capacitors.gds build/cells/capaci
 	signoff extract signoff/capacitors.toml capacitors > build/layout/capacitors.extract.log 2>&1 || { cat build/layout/capacitors.extract.log; exit 1; }
 
 # both op-amps from one script, sized from their netlists
-build/layout/opamp.gds build/layout/opamp3.gds: build/layout/%.gds: layout/opamp.tcl cells/%.cir
+build/layout/opamp.gds build/layout/opamp3.gds: build/layout/%.gds: layout/opamp.tcl layout/geometry.tcl cells/%.cir
 	@mkdir -p build/layout
 	@rm -f $@
 	LAYOUT_CELL=$* LAYOUT_GDS=$@ $(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1

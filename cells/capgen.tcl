@@ -110,6 +110,10 @@ puts "* states scaled by [format %.4f [lindex $factors 0]] (V1) and [format %.4f
 puts "* The drawn array's dummy units, both plates shorted, sit on vss."
 puts ".subckt capacitors s1 o1 o3 r1 a_in a_d1 a_12 s2 o2 r2 a_21 a_23 s3 r3 a_32 a_d3 vss"
 foreach {name bottom top units note} $capacitors {
+    # A carrier also takes one whole unit, so a capacitor under one unit has none to ride on.
+    if {$units < 1.0} {
+        error "$name is [format %.3f $units] units, under the one unit that a carrier takes"
+    }
     puts "* [format %.3f $units] units, $note"
     set whole [expr {int($units + 1e-6)}]
     set fraction [expr {$units - $whole}]

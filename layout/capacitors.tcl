@@ -56,25 +56,9 @@ load capacitors
 box 0 0 0 0
 snap internal
 
-# geometry helpers, in um
-# Magic's internal grid is 5 nm with this kit, so 200 units make one um.
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
+source layout/geometry.tcl
 
-proc internal {value} {
-    return [expr {round($value * 200.0)}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
-    paint $layer
-}
-
-proc pad {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
+# via 2 with a wider metal-2 landing
 proc via2 {x y} {
     pad metal2 $x $y 0.3 0.37
     pad metal3 $x $y 0.33 0.33

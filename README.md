@@ -179,7 +179,7 @@ An offset sample costs about 1.1 s of CPU a clock on range 1 with the merged op-
 
 | Folder | Contents |
 |---|---|
-| layout | Magic Tcl scripts of the drawn cells: `bias.tcl`, `opamp.tcl` for both op-amps, which reads their sizes from the SPICE descriptions, `switch.tcl`, and `capacitors.tcl`, which places the array's units from its netlist |
+| layout | Magic Tcl scripts of the drawn cells, which share the drawing primitives of `geometry.tcl`: `bias.tcl`, `opamp.tcl` for both op-amps, which reads their sizes from the SPICE descriptions, `switch.tcl`, and `capacitors.tcl`, which places the array's units from its netlist |
 | cells | leaf cells as SPICE descriptions (`*.cir`), the xschem schematics typed out from them by `schgen.tcl`, the capacitor array's generator `capgen.tcl`, and the top level `filter.spice` |
 | benches | ngspice decks (whole-filter benches with their harness and the co-simulated sequencer, the op-amp loop, start-up and block benches, short characterisation benches, the range-change bench, the capacitor array's ratio bench) and the sequencer's Icarus testbenches under `logic/` with their command `logic.tcl` |
 | tools | Tcl measurements (the tone fit, THD, the ideal response, the discrete-time check of the ladder), the response bench's command, the model's parameter writer, the gate-netlist writer, the finger merger of extracted netlists, the run-time profile of a sign-off run, and `layout_png.py`, which draws the PNG of a layout |
